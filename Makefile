@@ -15,7 +15,7 @@ TEMP   ?= 125
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists logic-build sim psr mc core model logic test clean
+.PHONY: all netlists logic-build sim psr mc core model logic flow test clean
 
 all: netlists logic-build
 
@@ -32,6 +32,43 @@ build/cells/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is missing or cut off"; exit 1; }
 
 -include rtl/rules.mk
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+SEED ?= 1
+SIGNOFF_SIM = signoff sim $(CONFIG) -j 1
+
+# the settings are checked before anything is built or run
+sim:
+	@args=$$($(PYTHON) scripts/sim_args.py '$(CORNER)' '$(TEMP)' '$(RANGE)') || exit 2; \
+	$(MAKE) -s all && $(SIGNOFF_SIM) loop $$args --out build/sim/loop | grep -v '^Not a sign-off'
+
+psr: all
+	$(SIGNOFF_SIM) psrr --corner typical --out build/sim/psrr
+	$(SIGNOFF_SIM) supply --corner typical --at temp=85 --at range=0 --out build/sim/supply_l
+	$(SIGNOFF_SIM) supply --corner typical --at temp=125 --at range=1 --out build/sim/supply_h
+
+mc: all
+	$(SIGNOFF_SIM) loop --corner typical --at temp=85 --at range=0 --samples 16 --seed $(SEED) -j 4 --out build/sim/mc_l
+	$(SIGNOFF_SIM) loop --corner typical --at temp=125 --at range=1 --samples 16 --seed $(SEED) -j 4 --out build/sim/mc_h
+
+core:
+	@echo "make core: the drawn core (Magic layout, DRC, LVS, extracted rerun) is not built yet"; exit 1
+
+model:
+	@echo "make model: the real-number model is not built yet"; exit 1
+
+flow:
+	@echo "make flow: the OpenROAD flow of the logic is not built yet"; exit 1
+
+logic: reset-test logic-bench flow
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests/unit
 
 clean:
 	rm -rf build

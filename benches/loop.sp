@@ -1,0 +1,27 @@
+Addleak whole-sensor loop
+* ==============================================================================
+* loop.sp   Whole sensor for 200 cycles after reset
+* ==============================================================================
+.option num_threads=1
+.include $ROOT/benches/loop_fixture.spice
+.model addleak_logic_model d_cosim(simulation="$ROOT/build/logic/addleak_logic.so")
+
+.control
+run
+meas tran leak avg i(vrep) from=6u to=406u
+meas tran isup avg i(vsup) from=6u to=406u
+meas tran vsrc avg v(vdd_src) from=6u to=406u
+let leakage_na = -leak * 1e9
+let power_uw = -isup * vsrc * 1e6
+echo "leakage_na = $&leakage_na"
+echo "power_uw = $&power_uw"
+echo "leakage_na = $&leakage_na" > loop_figures.txt
+echo "vdd = $&vsrc" >> loop_figures.txt
+
+* per-cycle samples for scripts/loop_count.py
+set wr_singlescale
+set wr_vecnames
+linearize v(dout) v(xdut.xanalog.node) v(xdut.xanalog.vref) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9) v(n10) v(n11)
+wrdata loop_wave.txt v(dout) v(xdut.xanalog.node) v(xdut.xanalog.vref) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9) v(n10) v(n11)
+.endc
+.end

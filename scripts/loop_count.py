@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# loop_count.py   Pulse count and current estimate of a loop run
+# ==============================================================================
+"""Reads the per-cycle waveforms that benches/loop.sp and benches/supply.sp
+write into $SIGNOFF_DIR and prints the loop's figures as name = value."""
+
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import addleak_constants as k  # noqa: E402
+
+COUNT_BITS = ["v(n%d)" % bit for bit in range(12)]
+NODE = "v(xdut.xanalog.node)"
+VREF = "v(xdut.xanalog.vref)"
+
+
+class WaveError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+def read_wave(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise WaveError("cannot read %s: %s" % (path, error))
+    if len(lines) < 3:
+        raise WaveError("%s holds no waveform" % path)
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise WaveError("%s line %d has %d values for %d names" % (path, number, len(row), len(names)))
+        try:
+            values = [float(value) for value in row]
+        except ValueError:
+            raise WaveError("%s line %d is not numeric" % (path, number))
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns[names[0]]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise WaveError("%s has a time column that does not rise" % path)
+    return columns, names[0]
+
+
+def read_figures(path):
+    figures = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                if not line.strip():
+                    continue
+                name, _, value = line.partition("=")
+                figures[name.strip()] = float(value)
+    except (OSError, ValueError) as error:
+        raise WaveError("cannot read figures from %s: %s" % (path, error))
+    return figures
+
+
+def at(columns, scale, name, when):
+    """Linear interpolation of one column at one time."""
+    if name not in columns:
+        raise WaveError("the waveform has no %s" % name)
+    time = columns[scale]
+    if not time[0] <= when <= time[-1]:
+        raise WaveError("%s is not sampled at %.3g s" % (name, when))
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    weight = 0.0 if span == 0 else (when - time[low]) / span
+    values = columns[name]
+    return values[low] + weight * (values[high] - values[low])
+
+
+# ------------------------------------------------------------------------------
+# Counting
+# ------------------------------------------------------------------------------
+def decisions(columns, scale, vdd):
+    """RECHARGE of each cycle after release, as 0 or 1."""
+    bits = []
+    for cycle in range(k.CYCLES):
+        level = at(columns, scale, "v(dout)", k.CYCLE0_S + cycle * k.PERIOD_S + k.SAMPLE_S)
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise WaveError("DOUT is %.3f V in cycle %d, neither 0 nor 1" % (level, cycle))
+        bits.append(1 if level > 0.5 * vdd else 0)
+    return bits
+
+
+def window_start(bits):
+    """First cycle with RECHARGE that follows a cycle without one."""
+    for cycle in range(1, len(bits)):
+        if bits[cycle] and not bits[cycle - 1]:
+            return cycle
+    raise WaveError("no RECHARGE followed a cycle without one, so no window opened")
+
+
+def decimator_count(columns, scale, vdd):
+    """The decimator's open-window count just after the CLK rise that ends cycle 199."""
+    when = k.CYCLE0_S + k.CYCLES * k.PERIOD_S + 0.1e-6
+    value = 0
+    for bit, name in enumerate(COUNT_BITS):
+        level = at(columns, scale, name, when)
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise WaveError("COUNT%d is %.3f V, neither 0 nor 1" % (bit, level))
+        value |= (1 if level > 0.5 * vdd else 0) << bit
+    return value
+
+
+def node_terms(columns, scale, bits, start):
+    """Node step per pulse, net node change over the window, and the node-referred threshold."""
+    rises, droops, fired, idle = [], [], [], []
+    for cycle in range(start, len(bits)):
+        edge = k.CYCLE0_S + cycle * k.PERIOD_S
+        before = at(columns, scale, NODE, edge + k.BEFORE_S)
+        after = at(columns, scale, NODE, edge + k.SAMPLE_S)
+        (rises if bits[cycle] else droops).append(after - before)
+        level = at(columns, scale, NODE, edge - 0.01e-6) - at(columns, scale, VREF, edge - 0.01e-6)
+        (fired if bits[cycle] else idle).append(level)
+    if not rises or not droops:
+        raise WaveError("the window needs cycles with and without RECHARGE")
+    droop = sum(droops) / len(droops)
+    step = sum(rises) / len(rises) - droop
+    if step <= 0:
+        raise WaveError("the node does not rise on a pulse")
+    first = at(columns, scale, NODE, k.CYCLE0_S + start * k.PERIOD_S - 0.01e-6)
+    last = at(columns, scale, NODE, k.CYCLE0_S + k.CYCLES * k.PERIOD_S - 0.01e-6)
+    threshold = 0.5 * (max(fired) + min(idle)) if fired and idle else float("nan")
+    return step, last - first, threshold
+
+
+def loop_figures(wave_path, figures_path, range_bit):
+    columns, scale = read_wave(wave_path)
+    measured = read_figures(figures_path)
+    for name in ("vdd", "leakage_na"):
+        if name not in measured:
+            raise WaveError("%s holds no %s" % (figures_path, name))
+    vdd = measured["vdd"]
+    bits = decisions(columns, scale, vdd)
+    start = window_start(bits)
+    count = sum(bits[start:])
+    window = k.CYCLES - start
+    estimate_na = count * k.Q_NOM_FC[range_bit] * 1e-15 * k.F_CLK_HZ / window * 1e9
+    leakage = measured["leakage_na"]
+    if not leakage > 0:
+        raise WaveError("the replica leakage is %g nA" % leakage)
+    step, change, threshold = node_terms(columns, scale, bits, start)
+    return {
+        "count": count,
+        "window_cycles": window,
+        "window_start": start,
+        "estimate_na": estimate_na,
+        "error_pct": 100.0 * (estimate_na / leakage - 1.0),
+        "decimator_count": decimator_count(columns, scale, vdd),
+        "threshold_mv": 1e3 * threshold,
+        "step_mv": 1e3 * step,
+        # count less the pulses that went into raising the node over the window
+        "corrected_count": count - change / step,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def show(name, value):
+    if isinstance(value, int):
+        print("%s = %d" % (name, value))
+    else:
+        print("%s = %.6g" % (name, value))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--supply", action="store_true", help="two runs, at 1.62 V and 1.98 V")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--range", dest="range_bit", default=os.environ.get("SIGNOFF_RANGE"))
+    options = parser.parse_args(argv)
+    try:
+        if not options.dir:
+            raise WaveError("no run folder: set SIGNOFF_DIR or --dir")
+        if options.range_bit is None:
+            raise WaveError("no range: set SIGNOFF_RANGE or --range")
+        range_bit = int(float(options.range_bit))
+        if range_bit not in k.Q_NOM_FC:
+            raise WaveError("range %s is neither 0 (L) nor 1 (H)" % options.range_bit)
+        folder = options.dir
+        if not options.supply:
+            figures = loop_figures(os.path.join(folder, "loop_wave.txt"),
+                                   os.path.join(folder, "loop_figures.txt"), range_bit)
+            for name in ("count", "window_cycles", "estimate_na", "error_pct",
+                         "decimator_count", "threshold_mv"):
+                show(name, figures[name])
+            show("decimator_difference", figures["decimator_count"] - figures["count"])
+        else:
+            low = loop_figures(os.path.join(folder, "supply_low_wave.txt"),
+                               os.path.join(folder, "supply_low_figures.txt"), range_bit)
+            high = loop_figures(os.path.join(folder, "supply_high_wave.txt"),
+                                os.path.join(folder, "supply_high_figures.txt"), range_bit)
+            density_low = low["corrected_count"] / low["window_cycles"]
+            density_high = high["corrected_count"] / high["window_cycles"]
+            show("count_low", low["count"])
+            show("count_high", high["count"])
+            show("shift_pct", 100.0 * (density_high / density_low - 1.0))
+            show("raw_shift_pct", 100.0 * ((high["count"] / high["window_cycles"])
+                                           / (low["count"] / low["window_cycles"]) - 1.0))
+    except (WaveError, ValueError, ZeroDivisionError) as error:
+        print("loop_count: %s" % error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,397 @@
+// =============================================================================
+// addleak_logic_tb.cpp   Self-checking Verilator testbench of addleak_logic
+// =============================================================================
+
+#include <cstdint>
+#include <cstdio>
+#include <memory>
+#include <random>
+#include <string>
+
+#include "verilated.h"
+#include "Vaddleak_logic.h"
+
+namespace {
+
+// -----------------------------------------------------------------------------
+// Vector layout
+// -----------------------------------------------------------------------------
+constexpr unsigned IN_CLK_S     = 4;
+constexpr unsigned IN_RST_N     = 3;
+constexpr unsigned IN_COMP      = 2;
+constexpr unsigned IN_CLK       = 1;
+constexpr unsigned IN_RANGE     = 0;
+constexpr unsigned OUT_RECHARGE = 26;
+constexpr unsigned OUT_RANGE_Q  = 25;
+constexpr unsigned OUT_VALID    = 24;
+constexpr unsigned OUT_CODE     = 12;
+constexpr unsigned OUT_COUNT    = 0;
+
+constexpr int STUCK_CYCLES   = 64;
+constexpr int FULL_SCALE     = 4095;
+constexpr int MESSAGES_SHOWN = 12;
+
+int window_length(bool range) { return range ? 2048 : 4096; }
+
+struct Outputs {
+    bool recharge = false;
+    bool range_q  = false;
+    bool valid    = false;
+    int  code     = 0;
+    int  count    = 0;
+};
+
+// -----------------------------------------------------------------------------
+// Reference model
+// -----------------------------------------------------------------------------
+// Written from the decimator's rules as a window tracker, not as a copy of
+// the RTL registers.
+class Reference {
+public:
+    void reset()
+    {
+        *this = Reference();
+    }
+
+    void sample(bool comp) { recharge_ = comp; }
+
+    // One rising edge of CLK with the RECHARGE of the cycle just ended.
+    void clock(bool range_pin_now)
+    {
+        const bool pulse = recharge_;
+
+        if (!window_open_) {
+            const bool after_gap = pulse && seen_gap_;
+            run_ = pulse ? run_ + 1 : 0;
+            if (pin_ != applied_) {
+                applied_ = pin_;
+                run_     = 0;
+            } else if (after_gap || run_ >= STUCK_CYCLES) {
+                window_open_ = true;
+                elapsed_     = 1;
+                pulses_      = 1;
+            }
+        } else {
+            pulses_ += pulse ? 1 : 0;
+            elapsed_ += 1;
+            if (pin_ != applied_) code_good_ = false;
+            if (elapsed_ == window_length(applied_)) {
+                code_    = pulses_ > FULL_SCALE ? FULL_SCALE : pulses_;
+                elapsed_ = 0;
+                pulses_  = 0;
+                if (pin_ != applied_) {
+                    applied_   = pin_;
+                    code_good_ = false;
+                } else {
+                    code_good_ = true;
+                }
+            }
+        }
+
+        // The first edge after reset holds the sampler's reset value, not a
+        // decision, so it never counts as a cycle without a pulse.
+        seen_gap_   = !pulse && !first_edge_;
+        first_edge_ = false;
+        pin_        = range_pin_now;
+    }
+
+    Outputs outputs() const
+    {
+        Outputs out;
+        out.recharge = recharge_;
+        out.range_q  = applied_;
+        out.valid    = code_good_ && pin_ == applied_;
+        out.code     = code_;
+        out.count    = pulses_ > FULL_SCALE ? FULL_SCALE : pulses_;
+        return out;
+    }
+
+    bool window_open() const { return window_open_; }
+    int  elapsed() const { return elapsed_; }
+    bool applied() const { return applied_; }
+
+private:
+    bool recharge_    = false;
+    bool pin_         = false;
+    bool applied_     = false;
+    bool window_open_ = false;
+    bool seen_gap_    = false;
+    bool code_good_   = false;
+    bool first_edge_  = true;
+    int  run_         = 0;
+    int  elapsed_     = 0;
+    int  pulses_      = 0;
+    int  code_        = 0;
+};
+
+// -----------------------------------------------------------------------------
+// Testbench
+// -----------------------------------------------------------------------------
+class Bench {
+public:
+    // One evaluation with RST_N high first, so that the first reset is an
+    // edge for the asynchronous reset.
+    Bench() : context_(new VerilatedContext), dut_(new Vaddleak_logic(context_.get()))
+    {
+        rst_n_ = true;
+        set_clocks(false, false);
+    }
+    ~Bench() { dut_->final(); }
+
+    long failures() const { return failures_; }
+    long checks() const { return checks_; }
+    long cycle() const { return cycle_; }
+    const Reference& reference() const { return reference_; }
+
+    // Reset held over two clock periods with both clocks running.
+    void reset(bool range)
+    {
+        range_ = range;
+        rst_n_ = false;
+        reference_.reset();
+        for (int i = 0; i < 2; ++i) {
+            set_clocks(true, false);
+            set_clocks(true, true);
+            set_clocks(false, false);
+        }
+        compare("reset");
+        rst_n_ = true;
+        cycle_ = 0;
+    }
+
+    // One period. CLK rises, RANGE may move, CLK_S samples COMP, both fall.
+    void step(bool comp, bool range)
+    {
+        set_clocks(true, false);
+        reference_.clock(range_);
+        compare("clk");
+
+        range_ = range;
+        comp_  = comp;
+        set_clocks(true, true);
+        reference_.sample(comp);
+        compare("clk_s");
+
+        set_clocks(false, false);
+        compare("fall");
+        ++cycle_;
+    }
+
+    Outputs read() const
+    {
+        const uint32_t word = dut_->outputs;
+        Outputs out;
+        out.recharge = (word >> OUT_RECHARGE) & 1u;
+        out.range_q  = (word >> OUT_RANGE_Q) & 1u;
+        out.valid    = (word >> OUT_VALID) & 1u;
+        out.code     = (word >> OUT_CODE) & 0xfffu;
+        out.count    = (word >> OUT_COUNT) & 0xfffu;
+        return out;
+    }
+
+    // Directed expectation with a known answer.
+    void expect(bool condition, const std::string& what)
+    {
+        ++checks_;
+        if (!condition) fail(what);
+    }
+
+private:
+    void set_clocks(bool clk, bool clk_s)
+    {
+        uint32_t word = 0;
+        word |= (clk_s ? 1u : 0u) << IN_CLK_S;
+        word |= (rst_n_ ? 1u : 0u) << IN_RST_N;
+        word |= (comp_ ? 1u : 0u) << IN_COMP;
+        word |= (clk ? 1u : 0u) << IN_CLK;
+        word |= (range_ ? 1u : 0u) << IN_RANGE;
+        dut_->inputs = word;
+        dut_->eval();
+        context_->timeInc(1);
+    }
+
+    void compare(const char* phase)
+    {
+        const Outputs got  = read();
+        const Outputs want = reference_.outputs();
+        check(got.recharge == want.recharge, phase, "recharge", got.recharge, want.recharge);
+        check(got.range_q == want.range_q, phase, "range_q", got.range_q, want.range_q);
+        check(got.valid == want.valid, phase, "valid", got.valid, want.valid);
+        check(got.code == want.code, phase, "code", got.code, want.code);
+        check(got.count == want.count, phase, "count", got.count, want.count);
+    }
+
+    void check(bool same, const char* phase, const char* name, int got, int want)
+    {
+        ++checks_;
+        if (!same)
+            fail(std::string(name) + " after " + phase + " is " + std::to_string(got)
+                 + ", model " + std::to_string(want));
+    }
+
+    void fail(const std::string& what)
+    {
+        if (failures_ < MESSAGES_SHOWN)
+            std::printf("FAIL case %s cycle %ld: %s\n", case_name.c_str(), cycle_, what.c_str());
+        ++failures_;
+    }
+
+public:
+    std::string case_name;
+
+private:
+    std::unique_ptr<VerilatedContext> context_;
+    std::unique_ptr<Vaddleak_logic>   dut_;
+    Reference                         reference_;
+    bool  rst_n_    = false;
+    bool  comp_     = false;
+    bool  range_    = false;
+    long  cycle_    = 0;
+    long  failures_ = 0;
+    long  checks_   = 0;
+};
+
+// -----------------------------------------------------------------------------
+// Directed cases
+// -----------------------------------------------------------------------------
+// Eight pulses straight after reset, one gap, then pulses on every other
+// cycle. The window opens on cycle 9, the first pulse after the gap.
+void case_start_after_gap(Bench& bench)
+{
+    bench.case_name = "start_after_gap";
+    bench.reset(true);
+    for (int i = 0; i < 8; ++i) bench.step(true, true);
+    bench.expect(bench.read().count == 0, "no window before the gap");
+    bench.step(false, true);
+    bench.step(true, true);
+    bench.step(false, true);
+    bench.expect(bench.read().count == 1, "window opens on the pulse after the gap");
+
+    for (int i = 0; i < 2046; ++i) bench.step(i % 2 == 1, true);
+    bench.expect(!bench.read().valid, "VALID low inside the first window");
+    bench.step(false, true);
+    bench.expect(bench.read().valid && bench.read().code == 1024,
+                 "first H window of alternate pulses gives 1024");
+}
+
+// COMP stuck high from reset. The window opens after STUCK_CYCLES pulses,
+// and range L saturates. The first edge after reset carries no pulse. In
+// range H the registered pin differs from the reset value of range_q at the
+// second edge, which restarts the run one edge later.
+void case_stuck_high(Bench& bench, bool range)
+{
+    bench.case_name = range ? "stuck_high_H" : "stuck_high_L";
+    bench.reset(range);
+    const int before = STUCK_CYCLES + (range ? 1 : 0);
+    for (int i = 0; i < before; ++i) bench.step(true, range);
+    bench.expect(bench.read().count == 0, "no window before the stuck limit");
+    bench.step(true, range);
+    bench.expect(bench.read().count == 1, "window opens at the stuck limit");
+
+    const int length = window_length(range);
+    for (int i = 0; i < length; ++i) bench.step(true, range);
+    const Outputs out = bench.read();
+    bench.expect(out.valid, "VALID after a stuck window");
+    bench.expect(out.code == (range ? 2048 : FULL_SCALE), "stuck window code");
+}
+
+// RANGE moves with no window open and is taken at once.
+void case_range_before_window(Bench& bench)
+{
+    bench.case_name = "range_before_window";
+    bench.reset(false);
+    for (int i = 0; i < 4; ++i) bench.step(false, false);
+    bench.step(false, true);
+    bench.step(false, true);
+    bench.step(false, true);
+    bench.expect(bench.read().range_q, "range_q follows RANGE with no window");
+    bench.step(false, false);
+    bench.step(false, false);
+    bench.step(false, false);
+    bench.expect(!bench.read().range_q, "range_q follows RANGE back with no window");
+
+    // The last move was taken on its second edge, so a pulse after the gap
+    // opens the window in range L.
+    bench.step(true, false);
+    bench.step(false, false);
+    bench.expect(bench.read().count == 1, "window opens after the range moves");
+}
+
+// RANGE moves inside a window. VALID falls once the registered pin departs,
+// range_q waits for the boundary, and VALID rises only after a full window
+// in the new range.
+void case_range_in_window(Bench& bench)
+{
+    bench.case_name = "range_in_window";
+    bench.reset(false);
+    bench.step(false, false);
+    bench.step(true, false);
+    bench.step(false, false);
+    for (int i = 0; i < 4095; ++i) bench.step(i % 4 == 0, false);
+    bench.expect(bench.read().valid && bench.read().code == 1025, "first L window gives 1025");
+
+    for (int i = 0; i < 100; ++i) bench.step(false, false);
+    bench.step(false, true);
+    bench.step(false, true);
+    bench.expect(!bench.read().valid, "VALID falls with the registered pin");
+    bench.expect(!bench.read().range_q, "range_q waits for the boundary");
+
+    while (bench.reference().elapsed() != 0) bench.step(true, true);
+    bench.expect(bench.read().range_q, "range_q moves at the boundary");
+    bench.expect(!bench.read().valid, "VALID low for the first window of H");
+    for (int i = 0; i < 2047; ++i) bench.step(true, true);
+    bench.expect(!bench.read().valid, "VALID low until the window ends");
+    bench.step(true, true);
+    bench.expect(bench.read().valid && bench.read().code == 2048, "first H window is valid");
+}
+
+// -----------------------------------------------------------------------------
+// Random cases
+// -----------------------------------------------------------------------------
+// Pulse density and RANGE moves are drawn per run. Some moves land on the
+// last cycles of a window, where the registered pin arrives at the boundary.
+void case_random(Bench& bench, std::mt19937& generator, int run)
+{
+    bench.case_name = "random_" + std::to_string(run);
+    std::uniform_real_distribution<double> unit(0.0, 1.0);
+    const double density     = 0.05 + 0.9 * unit(generator);
+    const double move_chance = unit(generator) < 0.5 ? 2e-4 : 2e-3;
+    bool         range       = unit(generator) < 0.5;
+    const int    head        = static_cast<int>(unit(generator) * 12);
+    const int    cycles      = 9000 + static_cast<int>(unit(generator) * 6000);
+
+    bench.reset(range);
+    for (int i = 0; i < head; ++i) bench.step(true, range);
+
+    for (int i = 0; i < cycles; ++i) {
+        const Reference& model = bench.reference();
+        const int left = window_length(model.applied()) - model.elapsed();
+        const bool near_end = model.window_open() && left <= 2;
+        if (unit(generator) < move_chance || (near_end && unit(generator) < 0.05))
+            range = !range;
+        bench.step(unit(generator) < density, range);
+    }
+}
+
+}  // namespace
+
+// -----------------------------------------------------------------------------
+// Main
+// -----------------------------------------------------------------------------
+int main(int argc, char** argv)
+{
+    Verilated::commandArgs(argc, argv);
+    Bench bench;
+    std::mt19937 generator(20240601u);
+
+    case_start_after_gap(bench);
+    case_stuck_high(bench, false);
+    case_stuck_high(bench, true);
+    case_range_before_window(bench);
+    case_range_in_window(bench);
+    for (int run = 0; run < 40; ++run) case_random(bench, generator, run);
+
+    std::printf("failures = %ld\n", bench.failures());
+    std::printf("checks = %ld\n", bench.checks());
+    return 0;
+}

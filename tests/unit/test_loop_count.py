@@ -1,0 +1,206 @@
+# ==============================================================================
+# test_loop_count.py   Known answers for the loop counting script
+# ==============================================================================
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "scripts"))
+import addleak_constants as k  # noqa: E402
+import loop_count  # noqa: E402
+
+VDD = 1.8
+VREF = 0.70
+NAMES = ["time", "v(dout)", "v(xdut.xanalog.node)", "v(xdut.xanalog.vref)"] + loop_count.COUNT_BITS
+
+
+# ------------------------------------------------------------------------------
+# Synthetic runs
+# ------------------------------------------------------------------------------
+def write_run(folder, bits, prefix="loop", step=0.002, droop=0.0008, count=None, vdd=VDD, leakage=1.0):
+    """A run whose RECHARGE of cycle c is bits[c], with the node stepping on each pulse."""
+    rows = []
+    node = VREF
+    count = sum(bits[loop_count.window_start(bits):]) if count is None else count
+    for cycle, bit in enumerate(bits + [0]):
+        edge = k.CYCLE0_S + cycle * k.PERIOD_S
+        dout = vdd if bit else 0.0
+        for offset in (0.0, 0.1e-6, k.BEFORE_S, 0.3e-6, k.SAMPLE_S, 1.9e-6):
+            if offset == 0.3e-6 and bit:
+                node += step
+            if offset == 1.9e-6:
+                node -= droop
+            levels = [vdd if (count >> n) & 1 else 0.0 for n in range(12)]
+            rows.append([edge + offset, dout, node, VREF] + levels)
+    rows.insert(0, [0.0] + rows[0][1:])
+    with open(os.path.join(folder, prefix + "_wave.txt"), "w") as handle:
+        handle.write(" ".join(NAMES) + "\n")
+        for row in rows:
+            handle.write(" ".join("%.9g" % value for value in row) + "\n")
+    with open(os.path.join(folder, prefix + "_figures.txt"), "w") as handle:
+        handle.write("leakage_na = %g\nvdd = %g\n" % (leakage, vdd))
+
+
+def pattern(ones, period, cycles=k.CYCLES, head=()):
+    body = [int((c + 1) * ones // period - c * ones // period) for c in range(cycles)]
+    return (list(head) + body)[:cycles]
+
+
+def run(folder, *extra, range_bit=0):
+    return loop_count.main(["--dir", str(folder), "--range", str(range_bit)] + list(extra))
+
+
+def figures(capsys):
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+def test_count_and_estimate(tmp_path, capsys):
+    bits = pattern(2, 5, head=[0])
+    write_run(tmp_path, bits, leakage=1.0)
+    assert run(tmp_path) == 0
+    got = figures(capsys)
+    start = loop_count.window_start(bits)
+    count = sum(bits[start:])
+    window = k.CYCLES - start
+    estimate = count * k.Q_NOM_FC[0] * 1e-15 * k.F_CLK_HZ / window * 1e9
+    assert got["count"] == count
+    assert got["window_cycles"] == window
+    assert got["estimate_na"] == pytest.approx(estimate, rel=1e-5)
+    assert got["error_pct"] == pytest.approx(100 * (estimate - 1.0), abs=1e-3)
+    assert got["decimator_difference"] == 0
+
+
+def test_range_picks_its_packet(tmp_path, capsys):
+    write_run(tmp_path, pattern(1, 2, head=[0]), leakage=20.0)
+    assert run(tmp_path, range_bit=1) == 0
+    high = figures(capsys)["estimate_na"]
+    assert run(tmp_path, range_bit=0) == 0
+    low = figures(capsys)["estimate_na"]
+    assert high / low == pytest.approx(k.Q_NOM_FC[1] / k.Q_NOM_FC[0], rel=1e-6)
+
+
+def test_window_skips_pulses_held_from_reset(tmp_path, capsys):
+    # RECHARGE high for the first 8 cycles: the window opens after the first gap
+    bits = [1] * 8 + [0] + pattern(2, 5)
+    bits = bits[:k.CYCLES]
+    write_run(tmp_path, bits)
+    assert run(tmp_path) == 0
+    got = figures(capsys)
+    assert got["window_cycles"] == k.CYCLES - 9 - bits[9:].index(1)
+    assert got["count"] == sum(bits[9 + bits[9:].index(1):])
+
+
+def test_inverted_dout_changes_the_count(tmp_path, capsys):
+    bits = pattern(2, 5, head=[0])
+    write_run(tmp_path, bits)
+    assert run(tmp_path) == 0
+    straight = figures(capsys)["count"]
+    write_run(tmp_path, [1 - bit for bit in bits])
+    assert run(tmp_path) == 0
+    assert figures(capsys)["count"] != straight
+
+
+def test_decimator_difference_is_signed(tmp_path, capsys):
+    bits = pattern(2, 5, head=[0])
+    count = sum(bits[loop_count.window_start(bits):])
+    write_run(tmp_path, bits, count=count + 3)
+    assert run(tmp_path) == 0
+    assert figures(capsys)["decimator_difference"] == 3
+
+
+def test_threshold_sits_between_fired_and_idle_levels(tmp_path, capsys):
+    write_run(tmp_path, pattern(2, 5, head=[0]), step=0.002, droop=0.0008)
+    assert run(tmp_path) == 0
+    threshold = figures(capsys)["threshold_mv"]
+    assert -2.0 < threshold < 2.0
+
+
+# ------------------------------------------------------------------------------
+# Supply shift
+# ------------------------------------------------------------------------------
+def test_supply_shift_both_orders(tmp_path, capsys):
+    write_run(tmp_path, pattern(40, 100, head=[0]), prefix="supply_low", step=0.002, droop=0.0008)
+    write_run(tmp_path, pattern(44, 100, head=[0]), prefix="supply_high", step=0.002, droop=0.00088)
+    assert run(tmp_path, "--supply") == 0
+    up = figures(capsys)["shift_pct"]
+    os.rename(tmp_path / "supply_low_wave.txt", tmp_path / "swap.txt")
+    os.rename(tmp_path / "supply_high_wave.txt", tmp_path / "supply_low_wave.txt")
+    os.rename(tmp_path / "swap.txt", tmp_path / "supply_high_wave.txt")
+    assert run(tmp_path, "--supply") == 0
+    down = figures(capsys)["shift_pct"]
+    assert 5 < up < 15
+    assert -15 < down < -5
+
+
+def test_supply_correction_removes_node_change(tmp_path, capsys):
+    # equal densities, but the node climbs in the high run: the raw counts differ, the corrected ones less
+    write_run(tmp_path, pattern(40, 100, head=[0]), prefix="supply_low", step=0.002, droop=0.0008)
+    write_run(tmp_path, pattern(41, 100, head=[0]), prefix="supply_high", step=0.002, droop=0.0008)
+    assert run(tmp_path, "--supply") == 0
+    got = figures(capsys)
+    assert abs(got["shift_pct"]) < abs(got["raw_shift_pct"])
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+def test_missing_wave_fails(tmp_path):
+    assert run(tmp_path) == 1
+
+
+def test_garbled_line_fails(tmp_path):
+    write_run(tmp_path, pattern(2, 5, head=[0]))
+    path = tmp_path / "loop_wave.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace(lines[40].split()[2], "nonsense")
+    path.write_text("\n".join(lines) + "\n")
+    assert run(tmp_path) == 1
+
+
+def test_short_line_fails(tmp_path):
+    write_run(tmp_path, pattern(2, 5, head=[0]))
+    path = tmp_path / "loop_wave.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = " ".join(lines[40].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+    assert run(tmp_path) == 1
+
+
+def test_missing_column_fails(tmp_path):
+    write_run(tmp_path, pattern(2, 5, head=[0]))
+    path = tmp_path / "loop_wave.txt"
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("v(n11)", "v(other)")
+    path.write_text("\n".join(lines) + "\n")
+    assert run(tmp_path) == 1
+
+
+def test_half_level_dout_fails(tmp_path):
+    write_run(tmp_path, pattern(2, 5, head=[0]), vdd=1.8)
+    path = tmp_path / "loop_figures.txt"
+    path.write_text("leakage_na = 1\nvdd = 3.6\n")
+    assert run(tmp_path) == 1
+
+
+def test_no_window_fails(tmp_path):
+    write_run(tmp_path, pattern(2, 5, head=[0]))
+    path = tmp_path / "loop_wave.txt"
+    text = path.read_text().splitlines()
+    header, rows = text[0], [line.split() for line in text[1:]]
+    for row in rows:
+        row[1] = "1.8"
+    path.write_text(header + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    assert run(tmp_path) == 1
+
+
+def test_missing_range_fails(tmp_path, monkeypatch):
+    write_run(tmp_path, pattern(2, 5, head=[0]))
+    monkeypatch.delenv("SIGNOFF_RANGE", raising=False)
+    assert loop_count.main(["--dir", str(tmp_path)]) == 1
+    assert loop_count.main(["--dir", str(tmp_path), "--range", "2"]) == 1
