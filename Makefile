@@ -37,7 +37,7 @@ build/cells/%.spice: cells/%.sch
 # Simulation
 # ------------------------------------------------------------------------------
 SEED ?= 1
-SIGNOFF_SIM = signoff sim $(CONFIG) -j 1
+SIGNOFF_SIM = signoff sim $(CONFIG)
 
 # the settings are checked before anything is built or run
 sim:
@@ -49,9 +49,18 @@ psr: all
 	$(SIGNOFF_SIM) supply --corner typical --at temp=85 --at range=0 --out build/sim/supply_l
 	$(SIGNOFF_SIM) supply --corner typical --at temp=125 --at range=1 --out build/sim/supply_h
 
+# each sample's node-referred threshold is listed beside its error
 mc: all
 	$(SIGNOFF_SIM) loop --corner typical --at temp=85 --at range=0 --samples 16 --seed $(SEED) -j 4 --out build/sim/mc_l
 	$(SIGNOFF_SIM) loop --corner typical --at temp=125 --at range=1 --samples 16 --seed $(SEED) -j 4 --out build/sim/mc_h
+	@for run in build/sim/mc_l build/sim/mc_h; do \
+	  echo "$$run: sample, threshold_mv, error_pct"; \
+	  for log in $$run/spec/loop/*_sample_*/post.log; do \
+	    sample=$${log%/post.log}; sample=$${sample##*_sample_}; \
+	    printf '  %3s %10s %10s\n' $$sample \
+	      $$(sed -n 's/^threshold_mv = //p' $$log) $$(sed -n 's/^error_pct = //p' $$log); \
+	  done | sort -n; \
+	done
 
 core:
 	@echo "make core: the drawn core (Magic layout, DRC, LVS, extracted rerun) is not built yet"; exit 1

@@ -12,6 +12,12 @@ rri    vri_src vri 100
 xladder vri vpre_tap vref 0 ladder
 vqmeas vpre_tap vpre 0
 
+* the charge drawn from V_PRE, integrated by the simulator itself: 1 V is 1 pF x 1 V
+fq     0 qacc vqmeas 1
+cq     qacc 0 1p
+rq     qacc 0 1e15
+.ic v(qacc)=0
+
 * clock, reset and range through real edges
 vclk   clk_src 0 pulse(0 {vdd} 0 5n 5n 995n 2u)
 rclk   clk_src clk 200
@@ -58,12 +64,13 @@ xdiode node 0 sense_diode
 xreset node vref rst_b vdd reset_switch
 cwire_node node 0 20f
 
-.tran 20n 106u
-.save i(vqmeas) v(node) v(vpre) v(vref) v(range_q)
+.tran 20n 106.5u
+.save v(qacc) v(node) v(vpre) v(vref) v(range_q)
 
 .control
 run
-meas tran qsum  integ i(vqmeas) from=6u to=106u
+meas tran qstart find v(qacc) at=6u
+meas tran qend find v(qacc) at=106u
 meas tran vpre_avg avg v(vpre) from=6u to=106u
 meas tran vref_avg avg v(vref) from=6u to=106u
 meas tran node_avg avg v(node) from=6u to=106u
@@ -74,7 +81,7 @@ let pulses = 20
 if range_avg > 0.9
   let pulses = 26
 end
-let q = qsum / pulses * 1e15
+let q = (qend - qstart) * 1e-12 / pulses * 1e15
 let swing = vpre_avg - vref_avg
 let offset = (node_avg - vref_avg) * 1e3
 echo "q_fc = $&q"

@@ -57,8 +57,8 @@ set ktc_h = "$&total"
 * range L while its pulse density stays below 1, range H above
 let window = 1e-3
 let f_clk = 500e3
-let q_l = 6.541e-15
-let q_h = 83.57e-15
+let q_l = 6.641e-15
+let q_h = 83.52e-15
 let leak = $leak
 let slope = $slope
 let density = leak / (q_l * f_clk)

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {comparator.sch   StrongARM comparator with a NOR latch} 0 -600 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=INP}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=INN}
 C {iopin.sym} -400 -560 0 0 {name=p3 lab=CLK}

@@ -6,8 +6,8 @@
 # typical corner (range L at 85 C, range H at 125 C), schematic netlists.
 # It is a design constant and is never refit for a corner or a sample.
 Q_NOM_FC = {
-    0: 6.541,     # range L
-    1: 83.57,     # range H
+    0: 6.641,     # range L
+    1: 83.52,     # range H
 }
 
 F_CLK_HZ     = 500e3

@@ -49,35 +49,23 @@ alogic [d_clk_s d_rst_n d_comp d_clk d_range]
 * -----------------------------------------------------------------------------
 * Outputs
 * -----------------------------------------------------------------------------
-* COUNT is an observation port for the loop bench and leaves on its bridges.
-aout [d_recharge d_range_q d_valid
+* RECHARGE and RANGE_Q enter the phase generator, so kit inverters drive them.
+* VALID and CODE leave the IP for standard-cell logic, and COUNT is an
+* observation port for the loop bench. Those leave on their bridges, which
+* spares 52 transistors that each loop run would otherwise evaluate.
+aout [d_recharge d_range_q] [n_recharge n_range_q] addleak_dac
+apins [d_valid
 + d_code11  d_code10  d_code9  d_code8  d_code7  d_code6
 + d_code5   d_code4   d_code3  d_code2  d_code1  d_code0]
-+ [n_recharge n_range_q n_valid
-+ n_code11  n_code10  n_code9  n_code8  n_code7  n_code6
-+ n_code5   n_code4   n_code3  n_code2  n_code1  n_code0] addleak_dac
++ [VALID
++ CODE11  CODE10  CODE9  CODE8  CODE7  CODE6
++ CODE5   CODE4   CODE3  CODE2  CODE1  CODE0] addleak_dac
 acount [d_count11 d_count10 d_count9 d_count8 d_count7 d_count6
 + d_count5  d_count4  d_count3 d_count2 d_count1 d_count0]
 + [COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6
-+ COUNT5  COUNT4  COUNT3 COUNT2 COUNT1 COUNT0] addleak_dac
++ COUNT5  COUNT4  COUNT3  COUNT2  COUNT1  COUNT0] addleak_dac
 
-* The fifteen drivers take nearly all of the CPU time of a transient. The
-* 2070 cycles of the cosim bench need about 180 s with them at typical and
-* a few seconds without them.
-xdrv_recharge  n_recharge  RECHARGE  VDD VSS logic_driver
-xdrv_range_q   n_range_q   RANGE_Q   VDD VSS logic_driver
-xdrv_valid     n_valid     VALID     VDD VSS logic_driver
-xdrv_code0     n_code0     CODE0     VDD VSS logic_driver
-xdrv_code1     n_code1     CODE1     VDD VSS logic_driver
-xdrv_code2     n_code2     CODE2     VDD VSS logic_driver
-xdrv_code3     n_code3     CODE3     VDD VSS logic_driver
-xdrv_code4     n_code4     CODE4     VDD VSS logic_driver
-xdrv_code5     n_code5     CODE5     VDD VSS logic_driver
-xdrv_code6     n_code6     CODE6     VDD VSS logic_driver
-xdrv_code7     n_code7     CODE7     VDD VSS logic_driver
-xdrv_code8     n_code8     CODE8     VDD VSS logic_driver
-xdrv_code9     n_code9     CODE9     VDD VSS logic_driver
-xdrv_code10    n_code10    CODE10    VDD VSS logic_driver
-xdrv_code11    n_code11    CODE11    VDD VSS logic_driver
+xdrv_recharge n_recharge RECHARGE VDD VSS logic_driver
+xdrv_range_q  n_range_q  RANGE_Q  VDD VSS logic_driver
 
 .ends addleak_logic_io
