@@ -59,7 +59,7 @@ rpat_h pat_h recharge {1g - range*(1g - 1k)}
 
 * blocks
 xphase clk rst_n range_q recharge clk_s pre_b sh_l sh_h rst_b vdd 0 phase_gen
-xdac   node vpre pre_b sh_l sh_h vdd 0 dac
+xdac   node vpre pre_b sh_l sh_h vri vdd 0 dac
 xdiode node 0 sense_diode
 xreset node vref rst_b vdd reset_switch
 cwire_node node 0 20f

@@ -12,6 +12,7 @@ Addleak resolution estimate from .noise
 vsup    vdd_src 0 {vdd}
 rsup    vdd_src vdd 1
 vpre    vpre 0 1.45 ac 1
+vri     vri 0 {vri}
 
 * shot term: diode current through a sense source, read as a voltage
 vbias   bias 0 0.70 ac 1
@@ -23,7 +24,7 @@ btemp   temper_now 0 v=temper
 * kTC term: both DAC groups on V_PRE through their precharge switches
 vpre_b  pre_b 0 0
 vsh     sh 0 0
-xdac    node vpre pre_b sh sh vdd 0 dac
+xdac    node vpre pre_b sh sh vri vdd 0 dac
 vnode   node 0 0.70
 
 .control
@@ -57,8 +58,8 @@ set ktc_h = "$&total"
 * range L while its pulse density stays below 1, range H above
 let window = 1e-3
 let f_clk = 500e3
-let q_l = 6.641e-15
-let q_h = 83.52e-15
+let q_l = 6.468e-15
+let q_h = 83.27e-15
 let leak = $leak
 let slope = $slope
 let density = leak / (q_l * f_clk)

@@ -9,9 +9,9 @@ C {iopin.sym} 0 -120 0 0 {name=p1 lab=NODE}
 C {iopin.sym} 120 -120 0 0 {name=p2 lab=VREF}
 C {iopin.sym} 240 -120 0 0 {name=p3 lab=RST_B}
 C {iopin.sym} 360 -120 0 0 {name=p4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M1 L=0.35 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M1 L=0.35 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l1 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} -20 100 0 0 {name=l2 sig_type=std_logic lab=RST_B}
 C {lab_pin.sym} 20 70 0 1 {name=l3 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 20 100 0 1 {name=l4 sig_type=std_logic lab=VREF}
-T {lvt with its well on VREF keeps 0.7 V of drive at ss, 1.62 V; 4 um keeps the IR drop of 20 nA of leakage under 0.1 mV at ff, 125 C; two fingers share one drain on NODE to halve its junction leakage} 60 140 0 0 0.2 0.2 {}
+T {lvt with its well on VREF keeps 0.7 V of drive at ss, 1.62 V; 8 um keeps the IR drop of 20 nA of leakage under 0.1 mV at ss, 125 C; two fingers share one drain on NODE to halve its junction leakage} 60 140 0 0 0.2 0.2 {}

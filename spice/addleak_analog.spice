@@ -4,10 +4,11 @@
 
 .subckt addleak_analog VDD VSS VRI CLK RST_N RANGE_Q RECHARGE CLK_S COMP
 
-* integration node
+* integration node; the DAC's switch drivers run from VRI, so no gate swing
+* on the node's switches follows VDD
 xdiode     NODE VSS                                 sense_diode
 xreset     NODE VREF RST_B VDD                      reset_switch
-xdac       NODE VPRE PRE_B SH_L SH_H VDD VSS        dac
+xdac       NODE VPRE PRE_B SH_L SH_H VRI VDD VSS    dac
 cwire_node NODE VSS 20f
 
 * buffer and comparator

@@ -8,6 +8,9 @@ Cause: 20.5 nA of diode leakage flows through the closed reset switch. The
 first switch (pfet_01v8_lvt, 1 um by 0.35 um) had about 16 kOhm of on
 resistance at that corner.
 
-Fix: the switch is 4 um wide, which leaves 0.085 mV. The wider drain first
-leaked 2.9 pA onto a node 30 mV below V_REF at ff, 125 C, against 2 pA, so
-the device has two fingers that share one drain on NODE (0.43 pA).
+Fix: the switch was widened to 4 um, which left 0.085 mV at ff. The wider
+drain then leaked 2.9 pA onto a node 30 mV below V_REF at ff, 125 C, against
+2 pA, so the device got two fingers that share one drain on NODE (0.43 pA).
+The first whole sign-off run then showed 0.12 mV at ss, 125 C, where the
+switch is weaker. It is now 8 um in two fingers: 0.060 mV at ss, 125 C,
+1.62 V, and 0.48 pA of leakage at ff, 125 C.

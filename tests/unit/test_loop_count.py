@@ -27,7 +27,7 @@ def write_run(folder, bits, prefix="loop", step=0.002, droop=0.0008, count=None,
     for cycle, bit in enumerate(bits + [0]):
         edge = k.CYCLE0_S + cycle * k.PERIOD_S
         dout = vdd if bit else 0.0
-        for offset in (0.0, 0.1e-6, k.BEFORE_S, 0.3e-6, k.SAMPLE_S, 1.9e-6):
+        for offset in (0.0, k.BEFORE_S, 0.3e-6, k.SAMPLE_S, 1.9e-6):
             if offset == 0.3e-6 and bit:
                 node += step
             if offset == 1.9e-6:
