@@ -26,7 +26,8 @@ signoff/pending.
      - none proven yet; the taps stay 0.75 V apart so that a precharge bank
        of MIM charged through res_high_po can be tried in the corner work
      - dac bench Q per range at every corner; estimate_L and estimate_H at
-       slow and fast (printed, pending)
+       slow and fast, now -13.6% and +18.6% in range L and -17.5% and +22.4%
+       in range H (schematic, pending)
    * - R2
      - the loop settles at V_REF plus the offset, so a window opened at
        release carries the offset as charge (0.75% per mV in range L)
@@ -40,9 +41,11 @@ signoff/pending.
      - a share that opens before RECHARGE settles delivers most of a packet
        on the previous decision (-44% in range L)
      - high
-     - the share opens about 75 ns after CLK_S and closes about 530 ns
-       before CLK falls (phase_gen delays 2 and 3)
-     - phases bench, row phases_stale_share (at most 0.5% of a packet)
+     - the share opens 60 to 97 ns after CLK_S and closes 410 to 627 ns
+       before CLK falls over the corners (phase_gen delays 2 and 3)
+     - phases bench, rows phases_stale_share (0.075% at most),
+       phases_share_after_sample and phases_share_before_fall; planted fault
+       tests/faults/share-before-sample.patch
    * - R4
      - Q_NOM taken with the node held, or from one share, is 3% off the
        charge that the loop really moves in range H
@@ -60,7 +63,8 @@ signoff/pending.
    * - R6
      - a standard PMOS reset switch is below threshold at ss, 1.62 V
      - medium
-     - pfet_01v8_lvt with its n-well on V_REF, 4 um in two fingers
+     - pfet_01v8_lvt with its n-well on V_REF, 8 um in two fingers that
+       share one drain on the node
      - restore bench, rows restore_cycles and restore_leakage at 40 C and
        125 C on every corner
    * - R7
@@ -73,19 +77,23 @@ signoff/pending.
    * - R8
      - kickback loads V_BUF and V_REF unequally and follows VDD
      - medium
-     - see the comparator design
+     - a matched res_high_po and MIM filter on each comparator input keeps
+       the kick local and alike on both sides, and the buffer isolates the
+       node
      - comparator bench at 1.62, 1.80 and 1.98 V, row
-       comparator_supply_shift; supply_shift_L
+       comparator_supply_shift (0.095 mV at most); supply_shift_L
    * - R9
      - loop run time was assumed
      - medium
-     - loop runs are timed at each corner
+     - loop runs are timed at each corner; they take 92 to 103 s alone and
+       110 to 170 s eight at a time, so the 60 s budget is missed
      - README, section on run time
    * - R10
      - a sampler placed 50 ns after CLK could catch a slow decision
      - low
-     - CLK_S about 170 ns after CLK, and a comparator that resolves 10 uV
-       within 100 ns at slow
+     - CLK_S about 170 ns after CLK (136 to 217 ns over the corners, listed
+       as unmet against 150 to 200 ns), and a comparator that resolves 10 uV
+       in 5.2 ns at slow
      - comparator bench, row comparator_decision
    * - R11
      - Verilator reorders the logic's ports for d_cosim
