@@ -154,29 +154,16 @@ def test_missing_wave_fails(tmp_path):
     assert run(tmp_path) == 1
 
 
-def test_garbled_line_fails(tmp_path):
+@pytest.mark.parametrize("line, damage", [
+    (40, lambda text: text.replace(text.split()[2], "nonsense")),
+    (40, lambda text: " ".join(text.split()[:-1])),
+    (0, lambda text: text.replace("v(n11)", "v(other)")),
+], ids=["garbled value", "short line", "missing column"])
+def test_damaged_wave_fails(tmp_path, line, damage):
     write_run(tmp_path, pattern(2, 5, head=[0]))
     path = tmp_path / "loop_wave.txt"
     lines = path.read_text().splitlines()
-    lines[40] = lines[40].replace(lines[40].split()[2], "nonsense")
-    path.write_text("\n".join(lines) + "\n")
-    assert run(tmp_path) == 1
-
-
-def test_short_line_fails(tmp_path):
-    write_run(tmp_path, pattern(2, 5, head=[0]))
-    path = tmp_path / "loop_wave.txt"
-    lines = path.read_text().splitlines()
-    lines[40] = " ".join(lines[40].split()[:-1])
-    path.write_text("\n".join(lines) + "\n")
-    assert run(tmp_path) == 1
-
-
-def test_missing_column_fails(tmp_path):
-    write_run(tmp_path, pattern(2, 5, head=[0]))
-    path = tmp_path / "loop_wave.txt"
-    lines = path.read_text().splitlines()
-    lines[0] = lines[0].replace("v(n11)", "v(other)")
+    lines[line] = damage(lines[line])
     path.write_text("\n".join(lines) + "\n")
     assert run(tmp_path) == 1
 

@@ -152,8 +152,9 @@ samples, and a supply run (two loops) 250 to 278 s. The planned budget was
 60 s, so it is missed. Gear integration at a 20 ns maximum step was kept
 because a 100 ns step moved the range L count from 69 to 66 pulses, while
 5 ns and 10 ns steps gave 69 and 70. The whole `signoff run` took 16.7
-minutes on eight cores (128 CPU-minutes), so about an hour is expected on
-two cores.
+minutes on eight cores (128 CPU-minutes), and `.ci/run` on a clean clone
+with an empty HOME took 968 s on eight cores, so about an hour is expected
+on two cores.
 
 ## 7 Open items
 
