@@ -4,8 +4,8 @@ Design review
 1 Findings on the plan
 ----------------------
 
-The plan was reviewed before any circuit existed. Each finding below names
-its failing case, its severity, the fix taken (or why none was taken) and the
+The findings below were found in the plan before any circuit existed. Each
+finding names its failing case, its severity, the fix taken (or why none was taken) and the
 bench, row or test that covers it. Rows are those of signoff/addleak.toml and
 its locked limits. A finding whose part is not built yet stands in
 signoff/pending.
