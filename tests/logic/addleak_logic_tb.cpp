@@ -301,13 +301,9 @@ void case_range_before_window(Bench& bench)
     bench.case_name = "range_before_window";
     bench.reset(false);
     for (int i = 0; i < 4; ++i) bench.step(false, false);
-    bench.step(false, true);
-    bench.step(false, true);
-    bench.step(false, true);
+    for (int i = 0; i < 3; ++i) bench.step(false, true);
     bench.expect(bench.read().range_q, "range_q follows RANGE with no window");
-    bench.step(false, false);
-    bench.step(false, false);
-    bench.step(false, false);
+    for (int i = 0; i < 3; ++i) bench.step(false, false);
     bench.expect(!bench.read().range_q, "range_q follows RANGE back with no window");
 
     // The last move was taken on its second edge, so a pulse after the gap
