@@ -8,7 +8,7 @@ Addleak comparator testbench
 * Stimulus settings
 * ------------------------------------------------------------------------------
 .param vsup    = {vdd}
-.param vcent   = {vri*14/30}
+.param vcent   = {vri*11/30}
 .param vin     = 0
 .param tdel    = 20n
 .param tperiod = 2u

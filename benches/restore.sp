@@ -32,7 +32,7 @@ cwire_node node 0 20f
 * off switch with its node held 30 mV below V_REF
 vhigh   off_src 0 {vdd}
 roff    off_src off_gate 1k
-vleak   held 0 0.670
+vleak   vref held 0.03
 xoff    held vref off_gate vdd reset_switch
 
 .tran 10n 40u

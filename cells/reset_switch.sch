@@ -9,7 +9,7 @@ C {iopin.sym} 0 -120 0 0 {name=p1 lab=NODE}
 C {iopin.sym} 120 -120 0 0 {name=p2 lab=VREF}
 C {iopin.sym} 240 -120 0 0 {name=p3 lab=RST_B}
 C {iopin.sym} 360 -120 0 0 {name=p4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M1 L=0.35 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M1 L=0.35 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l1 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} -20 100 0 0 {name=l2 sig_type=std_logic lab=RST_B}
 C {lab_pin.sym} 20 70 0 1 {name=l3 sig_type=std_logic lab=VREF}

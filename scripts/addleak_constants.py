@@ -2,14 +2,15 @@
 # addleak_constants.py   Design constants of the loop estimate
 # ==============================================================================
 
-# Q_NOM is the mean charge drawn from V_PRE per pulse in the dac bench at the
-# typical corner (range L at 85 C, range H at 125 C), schematic netlists.
-# It is a design constant and is never refit for a corner or a sample.
-# The share opens 170 to 340 ns and closes 330 to 650 ns after CLK rises over
-# the corners, so the node is sampled at 50 ns and at 950 ns.
+# Q_NOM is the mean charge into the node per pulse, through the DAC's node
+# pin, in the dac bench at the typical corner (range L at 85 C, range H at
+# 125 C), schematic netlists. It is a design constant and is never refit for
+# a corner or a sample. The share opens 190 to 315 ns and closes 335 to
+# 545 ns after CLK rises over the corners, so the node is sampled at 50 ns
+# and at 950 ns.
 Q_NOM_FC = {
-    0: 6.468,     # range L
-    1: 83.27,     # range H
+    0: 6.051,     # range L
+    1: 71.67,     # range H
 }
 
 F_CLK_HZ     = 500e3
