@@ -15,7 +15,7 @@ TEMP   ?= 125
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists logic-build sim psr mc core model logic flow test clean
+.PHONY: all netlists logic-build sim psr mc duty crossings core model logic flow test clean
 
 all: netlists logic-build
 
@@ -61,6 +61,11 @@ mc: all
 	      $$(sed -n 's/^threshold_mv = //p' $$log) $$(sed -n 's/^error_pct = //p' $$log); \
 	  done | sort -n; \
 	done
+
+# packet at 49, 50 and 51 percent clock duty, both ranges, outside CI
+duty: netlists
+	$(SIGNOFF_SIM) duty --corner typical --at temp=85 --at range=0 --samples 0 --out build/sim/duty_l
+	$(SIGNOFF_SIM) duty --corner typical --at temp=125 --at range=1 --samples 0 --out build/sim/duty_h
 
 core:
 	@echo "make core: the drawn core (Magic layout, DRC, LVS, extracted rerun) is not built yet"; exit 1

@@ -9,7 +9,7 @@ vsup    vdd_src 0 {vdd}
 rsup    vdd_src vdd 1
 vref_in vri_src 0 {vri}
 rri     vri_src vri 100
-xladder vri vpre vref 0 ladder
+xladder vri vtap vref 0 ladder
 
 * clock runs and RST_N stays low, so the switch is on from the start
 vclk    clk_src 0 pulse(0 {vdd} 0 5n 5n 995n 2u)
@@ -22,37 +22,68 @@ vrch    rch_src 0 0
 rrch    rch_src recharge 1k
 
 * node at 0 V, loaded as in the loop
-xphase  clk rst_n range_q recharge clk_s pre_b sh_l sh_h rst_b vdd 0 phase_gen
-xdac    node vpre pre_b sh_l sh_h vri vdd 0 dac
+xphase  clk rst_n range_q recharge clk_s chg_b sh_l sh_h rst_bank_b rst_dac_b rst_b vdd 0 phase_gen
+xbank   vtap vpre vref chg_b rst_bank_b vri vdd 0 bank
+xdac    node vpre vref chg_b sh_l sh_h rst_dac_b vri vdd 0 dac
 xdiode  node 0 sense_diode
 xreset  node vref rst_b vdd reset_switch
 cwire_node node 0 20f
 .ic v(node)=0
 
-* off switch with its node held 30 mV below V_REF
+* off switch with its node held 30 mV below the V_REF level, from a quiet
+* copy of that level, so that the bank's kicks on V_REF add no displacement
+* current to the reading
+vquiet  quiet 0 {vri*11/30}
 vhigh   off_src 0 {vdd}
 roff    off_src off_gate 1k
-vleak   vref held 0.03
-xoff    held vref off_gate vdd reset_switch
+vleak   quiet held 0.03
+xoff    held quiet off_gate vdd reset_switch
 
 .tran 10n 40u
 .save v(node) v(vref) i(vleak)
 
 .control
 run
-let err = abs(v(node) - v(vref))
-meas tran t_settle when err=1e-4 fall=last
-meas tran leak avg i(vleak) from=30u to=40u
-meas tran final_err avg err from=30u to=40u
-if t_settle > 0
-  let cycles = t_settle / 2e-6
-  echo "settle_cycles = $&cycles"
-else
-  echo "restore: node never came within 0.1 mV of V_REF"
+
+* node against V_REF just before each CLK rise, where the bank reset's kick
+* on V_REF has settled; settled from the first rise after which every error
+* stays under 0.1 mV
+let rises = 19
+let err = vector(rises)
+let rise = 0
+while rise < rises
+  let t_read = 2u * (rise + 1) - 10n
+  meas tran level_node find v(node) at=$&t_read
+  meas tran level_ref find v(vref) at=$&t_read
+  let err[rise] = abs(level_node - level_ref)
+  let rise = rise + 1
 end
-let leak_pa = abs(leak) * 1e12
-let final_mv = final_err * 1e3
+let settled = -1
+let rise = rises - 1
+while rise >= 0
+  if err[rise] < 1e-4
+    let settled = rise + 1
+  else
+    break
+  end
+  let rise = rise - 1
+end
+if settled > 0
+  echo "settle_cycles = $&settled"
+else
+  echo "error: the node never stayed within 0.1 mV of V_REF"
+end
+let final_mv = err[rises - 1] * 1e3
 echo "final_error_mv = $&final_mv"
-echo "leak_pa = $&leak_pa"
+
+* off-state leakage onto the held node
+let leak = 1
+meas tran leak avg i(vleak) from=30u to=40u
+if leak < 1
+  let leak_pa = abs(leak) * 1e12
+  echo "leak_pa = $&leak_pa"
+else
+  echo "error: no leakage measured"
+end
 .endc
 .end
