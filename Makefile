@@ -67,6 +67,11 @@ duty: netlists
 	$(SIGNOFF_SIM) duty --corner typical --at temp=85 --at range=0 --samples 0 --out build/sim/duty_l
 	$(SIGNOFF_SIM) duty --corner typical --at temp=125 --at range=1 --samples 0 --out build/sim/duty_h
 
+# res high with cap low and res low with cap high at slow and fast, 1.62 V,
+# outside CI; two ngspice runs at a time, about 25 minutes
+crossings: all
+	$(PYTHON) scripts/crossings.py
+
 core:
 	@echo "make core: the drawn core (Magic layout, DRC, LVS, extracted rerun) is not built yet"; exit 1
 

@@ -23,11 +23,12 @@ signoff/pending.
      - cap high at slow and cap low at fast move every MIM packet by +22% and
        -19% while Q_NOM is fixed, so the estimate reads about -18% and +23%
      - high
-     - none proven yet; the taps stay 0.75 V apart so that a precharge bank
-       of MIM charged through res_high_po can be tried in the corner work
-     - dac bench Q per range at every corner; estimate_L and estimate_H at
-       slow and fast, now -13.6% and +18.6% in range L and -17.5% and +22.4%
-       in range H (schematic, pending)
+     - the groups charge with a bank of 316 DAC units through R_BANK
+       (res_high_po, 0.35 um by 360 um) for exactly the CLK low phase, from
+       V_REF toward V_PRE, so R and C cancel in the packet (Section 3)
+     - dac bench q_fc at every corner; rows estimate_L and estimate_H, now
+       +1.4% and +5.5% in range L and -1.5% and +6.3% in range H at slow and
+       fast (schematic, attempt 1); the crossed sections by make crossings
    * - R2
      - the loop settles at V_REF plus the offset, so a window opened at
        release carries the offset as charge (0.75% per mV in range L)
@@ -41,18 +42,18 @@ signoff/pending.
      - a share that opens before RECHARGE settles delivers most of a packet
        on the previous decision (-44% in range L)
      - high
-     - the share opens 60 to 97 ns after CLK_S and closes 410 to 627 ns
+     - the share opens 60 to 97 ns after CLK_S and closes 458 to 663 ns
        before CLK falls over the corners (phase_gen delays 2 and 3)
-     - phases bench, rows phases_stale_share (0.075% at most),
+     - phases bench, rows phases_stale_share (0.006% at most),
        phases_share_after_sample and phases_share_before_fall; planted fault
        tests/faults/share-before-sample.patch
    * - R4
      - Q_NOM taken with the node held, or from one share, is 3% off the
        charge that the loop really moves in range H
      - medium
-     - Q_NOM is the mean charge drawn from V_PRE per pulse in the dac bench,
-       on the loop's phases into the sense diode at each range's upper
-       temperature, typical corner
+     - Q_NOM is the mean charge into the node per pulse through the DAC's
+       node pin in the dac bench, on the loop's phases into the sense diode
+       at each range's upper temperature, typical corner
      - dac bench (q_fc); estimate_H_typical
    * - R5
      - an inner range L unit adds 0.5 to 1.1 fF of top-plate wire
@@ -63,10 +64,10 @@ signoff/pending.
    * - R6
      - a standard PMOS reset switch is below threshold at ss, 1.62 V
      - medium
-     - pfet_01v8_lvt with its n-well on V_REF, 8 um in two fingers that
-       share one drain on the node
-     - restore bench, rows restore_cycles and restore_leakage at 40 C and
-       125 C on every corner
+     - pfet_01v8_lvt with its n-well on V_REF, 20 um in four fingers, since
+       V_REF moved to 0.55 V
+     - restore bench, read at each CLK rise, rows restore_cycles and
+       restore_leakage at 40 C and 125 C on every corner
    * - R7
      - RANGE entering the logic unsynchronised splits a window between ranges
      - medium
@@ -81,19 +82,19 @@ signoff/pending.
        the kick local and alike on both sides, and the buffer isolates the
        node
      - comparator bench at 1.62, 1.80 and 1.98 V, row
-       comparator_supply_shift (0.095 mV at most); supply_shift_L
+       comparator_supply_shift (0.18 mV at most at 0.55 V); supply_shift_L
    * - R9
      - loop run time was assumed
      - medium
-     - loop runs are timed at each corner; they take 92 to 103 s alone and
-       110 to 170 s eight at a time, so the 60 s budget is missed
+     - loop runs are timed at each corner; with the bank they take about
+       175 s alone at typical, so the 60 s budget is missed
      - README, section on run time
    * - R10
      - a sampler placed 50 ns after CLK could catch a slow decision
      - low
-     - CLK_S about 170 ns after CLK (136 to 217 ns over the corners, listed
+     - CLK_S about 174 ns after CLK (137 to 218 ns over the corners, listed
        as unmet against 150 to 200 ns), and a comparator that resolves 10 uV
-       in 5.2 ns at slow
+       in 9.1 ns at slow with 0.55 V of common mode
      - comparator bench, row comparator_decision
    * - R11
      - Verilator reorders the logic's ports for d_cosim
@@ -127,15 +128,18 @@ they held for the plan.
      - the passive compensation at T/(RC) = 1.0 leaves 0.39 V of swing at
        slow, against 0.5 V, and no bench measured the swing
      - medium
-     - the compensation is not built; the dac bench prints the swing
-     - rows dac_swing_L and dac_swing_H (at least 0.5 V) at every corner
+     - V_REF moved to 0.55 V and T/(R C) is about 1.3; the dac bench reads
+       the top plates as the precharge gates open
+     - rows dac_swing_L and dac_swing_H (at least 0.5 V) at every corner,
+       0.526 V at slow in range H
    * - S3
      - res high with cap low (and the reverse) breaks a compensation that
        relies on both moving together
      - medium
      - signoff's corners pair res and cap, so the crossings need a run of
-       their own
-     - still open, listed in signoff/pending
+       their own; no R-C network can cancel there
+     - make crossings, outside CI; its figures and the miss are listed in
+       signoff/pending
    * - S4
      - no run judged the estimate on the extracted core
      - medium
@@ -154,3 +158,63 @@ they held for the plan.
        window divided by the measured step per pulse
      - supply bench (shift_pct and raw_shift_pct);
        tests/unit/test_loop_count.py
+
+3 Review of the timed-charge revision
+-------------------------------------
+
+The timed charge (the bank, R_BANK, V_REF at 0.55 V and the resets on every
+cycle) changed the architecture, so the revised plan was reviewed again. The
+table below gives its findings and the parts that now cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - a partial bank reset starts every charge part of the way up and
+       halves the compensation
+     - high
+     - the bank is cut off once CLK rises and RST_BANK resets it from CLK_S
+       until CLK falls; RST_DAC resets the top plates from the share's close
+       until CLK falls; a matched slow pair delays both CHG edges so that
+       both resets end first
+     - phases bench, rows phases_level_spread (0.45 mV at most),
+       phases_reset_residual, phases_vref_settle (0.96 mV at slow),
+       phases_reset_before_charge and phases_share_before_reset; planted
+       fault tests/faults/charge-without-delay.patch
+   * - V2
+     - with V_PRE feeding the bank every cycle, charge drawn from V_PRE no
+       longer measures a packet, and the swing read the tap difference
+     - high
+     - Q and stale charge are read through a 0 V source in series with the
+       DAC's node pin (benches/charge_fixture.spice); the swing is the
+       lowest top plate as the precharge gates open, less V_REF; held nodes
+       take the V_REF level
+     - dac bench (q_fc, swing_v), phases bench (stale_share_pct against the
+       idle cycles, dac_leak_pa), rows dac_swing_L and dac_swing_H
+   * - V3
+     - a dac bench pattern off the loop's density reads Q_NOM several
+       percent off
+     - high
+     - first-order patterns of 37 and 57 pulses in 100 cycles from reset
+     - rows dac_node_drift_L and dac_node_drift_H (within 5 mV at typical,
+       -1.1 and -3.8 mV); estimate_H_typical
+   * - V4
+     - a separate reset tap breaks VRI's current budget
+     - medium
+     - the bank resets into the V_REF net after CLK_S; the ladder units are
+       3.2 kOhm and V_REF keeps 1 pF so that it recovers within the high
+       phase
+     - loop bench vri_ua (15.1 to 17.8 uA over the corners); row
+       phases_vref_pattern, V_REF at the decision after a share against
+       after none (4 uV at most)
+   * - V5
+     - the packet follows the clock's duty and frequency
+     - medium
+     - the datasheet states the clock limits
+     - make duty, outside CI (benches/duty.sp)
