@@ -27,8 +27,9 @@ signoff/pending.
        (res_high_po, 0.35 um by 360 um) for exactly the CLK low phase, from
        V_REF toward V_PRE, so R and C cancel in the packet (Section 3)
      - dac bench q_fc at every corner; rows estimate_L and estimate_H, now
-       +1.4% and +5.5% in range L and -1.5% and +6.3% in range H at slow and
-       fast (schematic, attempt 1); the crossed sections by make crossings
+       +2.2% and +6.7% in range L and -0.6% and +6.2% in range H at slow and
+       fast (schematic, sign-off run of commit 6929beb, first attempt of the
+       corner work); the crossed sections by make crossings
    * - R2
      - the loop settles at V_REF plus the offset, so a window opened at
        release carries the offset as charge (0.75% per mV in range L)
@@ -82,7 +83,7 @@ signoff/pending.
        the kick local and alike on both sides, and the buffer isolates the
        node
      - comparator bench at 1.62, 1.80 and 1.98 V, row
-       comparator_supply_shift (0.18 mV at most at 0.55 V); supply_shift_L
+       comparator_supply_shift (0.16 mV at most at 0.55 V); supply_shift_L
    * - R9
      - loop run time was assumed
      - medium
@@ -94,7 +95,7 @@ signoff/pending.
      - low
      - CLK_S about 174 ns after CLK (137 to 218 ns over the corners, listed
        as unmet against 150 to 200 ns), and a comparator that resolves 10 uV
-       in 9.1 ns at slow with 0.55 V of common mode
+       in 9.2 ns at slow with 0.55 V of common mode
      - comparator bench, row comparator_decision
    * - R11
      - Verilator reorders the logic's ports for d_cosim
@@ -210,9 +211,9 @@ table below gives its findings and the parts that now cover them.
      - the bank resets into the V_REF net after CLK_S; the ladder units are
        3.2 kOhm and V_REF keeps 1 pF so that it recovers within the high
        phase
-     - loop bench vri_ua (15.1 to 17.8 uA over the corners); row
+     - loop bench vri_ua (13.5 to 17.8 uA over the corners); row
        phases_vref_pattern, V_REF at the decision after a share against
-       after none (4 uV at most)
+       after none (0.5 uV at most)
    * - V5
      - the packet follows the clock's duty and frequency
      - medium

@@ -5,12 +5,21 @@ multi-core processor, built on SKY130 (sky130A). A reverse-biased N+ to
 P-well diode (sky130_fd_pr__diode_pw2nd_05v5, 50 um by 50 um) leaks a current
 that discharges its own junction capacitance. That node is the integrator of
 a first-order delta-sigma loop. A clocked comparator compares the buffered
-node with V_REF, and each decision to recharge dumps one packet of a
-charge-sharing MIM DAC into the node. The pulse density of DOUT is then
-I_D / (Q f_CLK), and the loop's estimate of the diode current over a window
-of N_W cycles that holds N pulses is
+node with V_REF, and each decision to recharge shares one packet of a MIM
+DAC into the node. The pulse density of DOUT is then I_D / (Q f_CLK), and
+the loop's estimate of the diode current over a window of N_W cycles that
+holds N pulses is
 
     I_EST = N * Q_NOM * f_CLK / N_W
+
+The DAC is not charged straight from a reference. While CLK is low, its
+groups charge together with a bank of 316 units of the DAC's own geometry
+through R_BANK (res_high_po), from V_REF toward V_PRE, so the packet goes as
+C_DAC (1 - exp(-T / (R_BANK C_BANK))) with T the clock's low phase. The
+kit's passive corners move R and C together, and the packet's move with
+C_DAC is then largely cancelled by the shorter or longer charge. The bank
+and the top plates are reset to V_REF on every cycle, so no packet depends
+on the cycles before it.
 
 The principle of a diode that discharges its own capacitance inside a
 delta-sigma loop follows *Integrated Temperature Sensors in Deep Sub-Micron
@@ -24,77 +33,125 @@ under cells/, the analog top is hand-written SPICE (spice/addleak_analog.spice),
 and the logic is SystemVerilog under rtl/, run in ngspice through d_cosim and
 Verilator.
 
-    VRI --[ladder]--+-- V_PRE --[precharge]--[DAC 1 or 16 units]--[share]--+
-                    |                                                      |
-                    +-- V_REF --[PMOS reset]-------------------------- NODE (diode K)
-                    |                                                      |
-                    |                      [two-stage Miller buffer] <-----+
-                    |                                 | V_BUF
-                    +------------------------->[StrongARM + NOR latch]--> COMP
-    CLK --[phase_gen]--> CLK_S, PRE_B, SH_L, SH_H, RST_B |
-                                                 [sampler DFF] --> RECHARGE = DOUT
-                                                 [decimator]  --> CODE[11:0], VALID
+    VRI --[ladder]--+-- V_PRE tap --[CHG]--[R_BANK]--[bank]--[precharge]--[DAC 1 or 16 units]--[share]--+
+                    |                          |                                 |                      |
+                    +-- V_REF ------------[bank reset]-----------------------[top-plate reset]          |
+                    |     |                                                                              |
+                    |     +------[PMOS reset switch]---------------------------------------------- NODE (diode K)
+                    |                                                                                    |
+                    |                                 [two-stage Miller buffer] <------------------------+
+                    |                                            | V_BUF
+                    +-------------------------------->[StrongARM + NOR latch]--> COMP
+    CLK --[phase_gen]--> CLK_S, CHG_B, SH_L, SH_H, RST_BANK_B, RST_DAC_B, RST_B
+                                                      [sampler DFF] --> RECHARGE = DOUT
+                                                      [decimator]  --> CODE[11:0], VALID
 
-The DAC's switch drivers run from VRI, so that no gate swing on the node's
-switches follows VDD.
+The operating point is listed in the table below.
+
+| Quantity | Value |
+|---|---|
+| VRI, V_PRE tap, V_REF | 1.50 V, 29/30 and 11/30 of VRI (1.45 V and 0.55 V) |
+| Ladder | 30 res_high_po units of 3.2 kOhm, 15.6 uA from VRI |
+| Bank | 316 cap_mim_m3_1 units of 1.65 um, about 2 pF |
+| R_BANK | res_high_po, 0.35 um by 360 um, T/(R C) about 1.3 at typical |
+| DAC | 1 unit (range L) or 16 units (range H) of the same geometry |
+| Q_NOM | 6.051 fC (range L), 71.67 fC (range H) |
+| f_CLK | 500 kHz |
+
+The DAC's and the bank's switch drivers run from VRI, so that no gate swing
+on the packet's switches follows VDD.
+
+Q_NOM is the mean charge into the node per pulse, through the DAC's own node
+pin, in the dac bench at the typical corner (range L at 85 C, range H at
+125 C), from the schematic netlists. It is never refit for a corner or a
+sample.
 
 ## 2 Results
 
-The table below gives every locked row, from the whole sign-off run
-`signoff run signoff/addleak.toml` made on 2026-12-21 on eight cores (run 3
-below; runs 1 and 2 came before the fixes in doc/failures/). Every figure is from the schematic netlists
-with estimated wire loads; no block is drawn yet, so no figure is extracted,
-and the real-number model is not built yet, so no figure is from a model.
-Each cell gives the worst value over the corners named.
+The table below gives every locked row, from the whole sign-off run that
+`.ci/run` made on a clean clone of commit 6929beb on 2026-12-21 (eight cores,
+1260 s). Every figure is from the schematic netlists with estimated wire
+loads. No block is drawn yet, so no figure is extracted, and the real-number
+model is not built yet, so no figure is from a model. Each cell gives the
+worst value over the corners named.
 
 | Row | Limit | Typical | Worst over corners | Source |
 |---|---|---|---|---|
-| estimate_L_typical, range L at 85 C | within 5% | +0.77% | | schematic, run 3 |
-| estimate_H_typical, range H at 125 C | within 5% | +0.59% | | schematic, run 3 |
-| estimate_L, every corner | within 10% | +0.77% | -13.6% slow, +18.6% fast (unmet) | schematic, run 3 |
-| estimate_H, every corner | within 10% | +0.59% | -17.5% slow, +22.4% fast (unmet) | schematic, run 3 |
-| supply_shift_L, 1.62 to 1.98 V | within 2% | +0.40% | +0.58% fast | schematic, run 3 |
-| supply_shift_H, 1.62 to 1.98 V | within 2% | +0.42% | +1.36% fast | schematic, run 3 |
-| buffer_psrr_dc | at least 50 dB | 88.8 dB | 84.2 dB fast | schematic, run 3 |
-| buffer_psrr_100k | at least 20 dB | 35.6 dB | 33.6 dB slow | schematic, run 3 |
-| buffer_phase_margin, comparator and wire load | at least 55 deg | 70.5 deg | 67.2 deg fast | schematic, run 3 |
-| bias_startup, within 1% after the ramp | at most 20 us | 0.24 us | 0.34 us slow | schematic, run 3 |
-| mismatch_L, sigma of 16 samples | at most 4% | 0.99% | | schematic, run 3 |
-| mismatch_H, sigma of 16 samples | at most 4% | 0.86% | | schematic, run 3 |
-| power_H, bench reference excluded | at most 110 uW | 38.6 uW | | schematic, run 3 |
+| estimate_L_typical, range L at 85 C | within 5% | -1.00% | | schematic |
+| estimate_H_typical, range H at 125 C | within 5% | +0.89% | | schematic |
+| estimate_L, every corner | within 10% | -1.00% | +2.16% slow, +6.70% fast | schematic |
+| estimate_H, every corner | within 10% | +0.89% | -0.63% slow, +6.25% fast | schematic |
+| supply_shift_L, 1.62 to 1.98 V | within 2% | +0.14% | +0.18% slow | schematic |
+| supply_shift_H, 1.62 to 1.98 V | within 2% | +0.15% | +0.14% slow | schematic |
+| buffer_psrr_dc | at least 50 dB | 86.7 dB | 83.3 dB fast | schematic |
+| buffer_psrr_100k | at least 20 dB | 35.0 dB | 32.8 dB slow | schematic |
+| buffer_phase_margin, comparator and wire load | at least 55 deg | 69.0 deg | 65.8 deg fast | schematic |
+| bias_startup, within 1% after the ramp | at most 20 us | 0.24 us | 0.34 us slow | schematic |
+| mismatch_L, sigma of 16 samples | at most 4% | 0.96% | | schematic |
+| mismatch_H, sigma of 16 samples | at most 4% | 0.74% | | schematic |
+| power_H, bench reference excluded | at most 110 uW | 38.9 uW | | schematic |
 | model_count_L and model_count_H | within 3% | not built | | |
-| logic_bench_failures, logic_bench_checks | 0, at least 1 | 0 of 7293502 | | Verilator, run 3 |
-| logic_reset_unknowns | 0 | 0 | | Icarus, run 3 |
+| logic_bench_failures, logic_bench_checks | 0, at least 1 | 0 of 7293502 | | Verilator |
+| logic_reset_unknowns | 0 | 0 | | Icarus |
 | flow rows (routing, slack, derate) | | not built | | |
-| resolution_1ms (stretch), estimate from .noise | none | 4.7 mK | 27.8 mK slow (40 C) | schematic, run 3 |
-| estimate_L_tight and estimate_H_tight (stretch) | within 5% | +0.77%, +0.59% | +18.6%, +22.4% fast | schematic, run 3 |
-| estimate_L_cold, range L at 40 C (stretch) | within 10% | +43.5% | +81.9% fast | schematic, run 3 |
+| resolution_1ms (stretch), estimate from .noise | none | 4.8 mK | 27.8 mK slow (40 C) | schematic |
+| estimate_L_tight and estimate_H_tight (stretch) | within 5% | -1.00%, +0.89% | +6.70%, +6.25% fast | schematic |
+| estimate_L_cold, range L at 40 C (stretch) | within 10% | no window | no window at slow, one pulse in 8 cycles at fast | schematic |
 
-At 40 C the diode leaks about 20 pA and range L gives one or two pulses in
-200 cycles, so estimate_L_cold only shows that the loop runs at the cold end;
-the 4096-cycle window of the decimator is what resolves it.
+At 40 C the diode leaks about 20 pA, so the node droops 15 uV a cycle. The
+node leaves reset at the V_REF level of the CLK fall, about 1 mV above the
+level that the comparator sees at the next decision while the bank charges
+from the ladder, so no window opens within 200 cycles at typical and slow.
+The 4096-cycle window of the decimator is what resolves the cold end.
 
 The project's own rows, from the design review, are listed in the next table.
 
 | Row | Limit | Worst over corners | Source |
 |---|---|---|---|
-| dac_swing_L and dac_swing_H, V_PRE against V_REF | at least 0.5 V | 0.749 V | schematic, run 3 |
-| phases_stale_share, charge after a 0 decision | at most 0.5% of a packet | 0.075% fast | schematic, run 3 |
-| phases_clk_s_delay | 150 to 200 ns | 173 ns typical, 136 ns fast, 217 ns slow (unmet) | schematic, phases bench |
-| restore_cycles, from 0 V to within 0.1 mV | at most 5 cycles | 0.68 slow, 125 C | schematic, run 3 |
-| restore_leakage, node 30 mV below V_REF | at most 2 pA | 0.48 pA slow, 125 C | schematic, run 3 |
-| comparator_supply_shift, node-referred | within 1 mV | +0.095 mV fast | schematic, run 3 |
-| comparator_decision, 10 uV overdrive | at most 100 ns | 5.2 ns slow | schematic, run 3 |
-| decimator_agreement_L and _H | 0 pulses | 0 | schematic, run 3 |
-| cosim_pins, CODE and VALID on the SPICE pins | 0 mismatches | 0 | d_cosim, run 3 |
+| dac_swing_L and dac_swing_H, lowest top plate as the precharge opens, less V_REF | at least 0.5 V | 0.535 V (L) and 0.526 V (H), slow | schematic |
+| dac_node_drift_L and dac_node_drift_H, typical | within 5 mV | -1.1 mV and -3.8 mV | schematic |
+| phases_stale_share, beyond the idle cycle's leakage | at most 0.5% of a packet | 0.0057% fast | schematic |
+| phases_clk_s_delay | 150 to 200 ns | 173 ns typical, 137 ns fast, 218 ns slow (unmet) | schematic |
+| phases_share_after_sample | at least 50 ns | 60 ns fast | schematic |
+| phases_share_before_fall | at least 100 ns | 458 ns slow | schematic |
+| phases_share_before_reset and phases_reset_before_charge | at least 10 ns | 11.5 ns and 15.8 ns, fast | schematic |
+| phases_level_spread, bank and top plates at each charge start | at most 1 mV | 0.37 mV slow | schematic |
+| phases_reset_residual | at most 1 mV | 0.03 mV slow | schematic |
+| phases_vref_settle, V_REF's change in the last 100 ns of the reset | at most 1 mV | 0.96 mV slow | schematic |
+| phases_vref_pattern, V_REF after a share against after none | within 100 uV | 0.5 uV slow | schematic |
+| restore_cycles, from 0 V to within 0.1 mV at each CLK rise | at most 5 cycles | 1 cycle, every corner | schematic |
+| restore_leakage, node 30 mV below V_REF | at most 2 pA | 1.01 pA at 125 C | schematic |
+| comparator_supply_shift, node-referred | within 1 mV | +0.16 mV fast | schematic |
+| comparator_decision, 10 uV overdrive | at most 100 ns | 9.2 ns slow | schematic |
+| decimator_agreement_L and _H | 0 pulses | 0 | schematic |
+| cosim_pins, CODE and VALID on the SPICE pins | 0 mismatches | 0 | d_cosim |
 
-Q_NOM is 6.468 fC in range L and 83.27 fC in range H. It is the mean
-charge drawn from V_PRE per pulse in the dac bench at the typical corner
-(range L at 85 C, range H at 125 C), from the schematic netlists, and it is
-never refit for a corner or a sample. The estimates at slow and fast miss
-because the kit moves every MIM packet with its cap high and cap low
-corners while Q_NOM stays fixed; the compensation that the corner work must
-try is described in doc/design_review.rst (finding R1).
+The bench reference draws 13.5 to 17.8 uA from VRI over the corners (loop
+bench, vri_ua), bank included. Three planted faults are caught: a share
+opened before CLK_S has sampled, a timed charge without its delay pair, and
+a RANGE change applied inside a window.
+
+The estimates at slow and fast stay inside 10% because the packet's move
+with the MIM corner is cancelled by the timed charge. The kit's crossed
+passive sections, res high with cap low and the reverse, which signoff's
+corners do not hold, cannot be cancelled by any R-C network. `make crossings`
+(schematic, 1.62 V, 2026-12-21, build/crossings) gives the figures below,
+and they stand in signoff/pending.
+
+| Section | Process | Range L at 85 C | Range H at 125 C |
+|---|---|---|---|
+| res high, cap low | slow | +8.6% | +14.3% |
+| res high, cap low | fast | +13.3% | +18.8% |
+| res low, cap high | slow | -12.5% | -15.6% |
+| res low, cap high | fast | -10.2% | -12.1% |
+
+The two-point trim of later work removes these terms.
+
+The packet follows the clock's low phase. `make duty` (schematic, typical,
+2026-12-21) gives +1.04% and -0.96% of packet at 49% and 51% duty in range L
+and +0.47% and -0.40% in range H, where the fixed RECHARGE pattern lets the
+node drift by up to 9.7 mV and so understates the move. The clock must
+therefore hold 50 +/- 0.5% duty and 500 kHz +/- 1%.
 
 ## 3 Pins
 
@@ -103,8 +160,8 @@ The IP's pins are listed below.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VRI | input | bench reference, 1.50 V, feeds the ladder and the DAC switch drivers |
-| CLK | input | 500 kHz clock, 50% duty |
+| VRI | input | bench reference, 1.50 V, feeds the ladder and the bank's and DAC's switch drivers |
+| CLK | input | 500 kHz +/- 1%, 50 +/- 0.5% duty; its low phase times the packet |
 | RST_N | input | active-low reset; turns the reset switch on and clears the logic |
 | RANGE | input | 0 selects range L, 1 selects range H; applied at a window boundary |
 | DOUT | output | RECHARGE, the loop's bitstream |
@@ -129,6 +186,8 @@ other targets are listed in the table below.
 | `make all` | netlists the leaf cells and builds the d_cosim library of the logic |
 | `make psr` | the buffer's PSRR and the supply sweep of the loop at typical |
 | `make mc SEED=1` | the 16-sample mismatch set of the loop in each range, each sample's node-referred threshold beside its error |
+| `make duty` | the DAC packet at 49, 50 and 51% clock duty in each range, outside CI |
+| `make crossings` | the dac bench and the loop on the crossed passive sections, outside CI, about 25 minutes |
 | `make logic` | Icarus reset test, Verilator testbench, then the OpenROAD flow (not built yet, so it fails) |
 | `make core`, `make model` | not built yet; they say so and fail |
 
@@ -144,17 +203,15 @@ that everything that failed stands in signoff/pending.
 
 ## 6 Run time
 
-A 200-cycle loop run takes 92 s (range L) and 103 s (range H) on one
-thread at the typical corner when it runs alone, 12 s of which load the
-PDK's models. Within the whole sign-off run, eight at a time on eight cores,
-the loop runs took 110 to 170 s over the three corners and the mismatch
-samples, and a supply run (two loops) 250 to 278 s. The planned budget was
+A 200-cycle loop run took 168 to 186 s within the whole sign-off run, eight
+at a time on eight cores, and about 175 s alone at typical in range H, 12 s
+of which load the PDK's models. The bank's charge and reset on every cycle
+made it about 1.7 times slower than the first cut. The planned budget was
 60 s, so it is missed. Gear integration at a 20 ns maximum step was kept
-because a 100 ns step moved the range L count from 69 to 66 pulses, while
-5 ns and 10 ns steps gave 69 and 70. The whole `signoff run` took 16.7
-minutes on eight cores (128 CPU-minutes), and `.ci/run` on a clean clone
-with an empty HOME took 968 s on eight cores, so about an hour is expected
-on two cores.
+because a 100 ns step moved the first cut's range L count from 69 to 66
+pulses, while 5 ns and 10 ns steps gave 69 and 70. `.ci/run` on a clean
+clone with an empty HOME took 1260 s on eight cores, so well over an hour
+is expected on two cores.
 
 ## 7 Open items
 
