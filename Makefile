@@ -39,10 +39,16 @@ build/cells/%.spice: cells/%.sch
 SEED ?= 1
 SIGNOFF_SIM = signoff sim $(CONFIG)
 
-# the settings are checked before anything is built or run
+# The settings are checked before anything is built or run. One case runs,
+# with no mismatch samples, and the rows are not printed, because they would
+# judge this one point against limits set at other temperatures and ranges.
 sim:
 	@args=$$($(PYTHON) scripts/sim_args.py '$(CORNER)' '$(TEMP)' '$(RANGE)') || exit 2; \
-	$(MAKE) -s all && $(SIGNOFF_SIM) loop $$args --out build/sim/loop | grep -v '^Not a sign-off'
+	$(MAKE) -s all || exit 1; \
+	mkdir -p build/sim; \
+	$(SIGNOFF_SIM) loop $$args --samples 0 --out build/sim/loop >build/sim/loop.log 2>&1; \
+	grep -v -e '^Not a sign-off' -e '^row ' build/sim/loop.log; \
+	grep -q 'error_pct=' build/sim/loop.log || { echo "make sim: the loop run gave no estimate"; exit 1; }
 
 psr: all
 	$(SIGNOFF_SIM) psrr --corner typical --out build/sim/psrr
