@@ -50,7 +50,7 @@ C {lab_pin.sym} 20 330 0 1 {name=l25 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 20 390 0 1 {name=l26 sig_type=std_logic lab=rtop}
 C {lab_pin.sym} -20 360 0 0 {name=l27 sig_type=std_logic lab=chg_b_drv}
 C {lab_pin.sym} 20 360 0 1 {name=l28 sig_type=std_logic lab=TAP}
-T {1.4 kOhm at ss, under 0.5% of R_BANK; off with its gate 50 mV above the tap} 60 400 0 0 0.2 0.2 {}
+T {wide, so its on resistance is a small part of R_BANK; off with its gate 50 mV above the tap} 60 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 420 360 0 0 {name=RBANK W=0.35 L=360 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 330 0 1 {name=l29 sig_type=std_logic lab=rtop}
 C {lab_pin.sym} 420 390 0 1 {name=l30 sig_type=std_logic lab=VPRE}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 1280 330 0 1 {name=l34 sig_type=std_logic lab=VPRE}
 C {lab_pin.sym} 1280 390 0 1 {name=l35 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1240 360 0 0 {name=l36 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 1280 360 0 1 {name=l37 sig_type=std_logic lab=VSS}
-T {reset into the V_REF net; wide, because at ss it has only 0.8 V of drive from VDRV} 1320 400 0 0 0.2 0.2 {}
+T {reset into the V_REF net; wide, because at ss it has only about 0.8 V of drive from VDRV} 1320 400 0 0 0.2 0.2 {}
 C {capa.sym} 1680 360 0 0 {name=cwire_vpre value=20f m=1}
 C {lab_pin.sym} 1680 330 0 1 {name=l38 sig_type=std_logic lab=VPRE}
 C {lab_pin.sym} 1680 390 0 1 {name=l39 sig_type=std_logic lab=VSS}

@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 70 0 1 {name=l1 sig_type=std_logic lab=D1}
 C {lab_pin.sym} -20 100 0 0 {name=l2 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 20 130 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 100 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {input pair: lvt for 0.70 V at 1.62 V, 16 x 2 um sets offset sigma near 1.2 mV} 40 145 0 0 0.2 0.2 {}
+T {input pair: lvt for 0.55 V at 1.62 V, 16 x 2 um sets offset sigma near 1.2 mV} 40 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 100 0 0 {name=M2 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l5 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 680 100 0 0 {name=l6 sig_type=std_logic lab=INP}

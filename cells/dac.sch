@@ -132,7 +132,7 @@ C {lab_pin.sym} 1700 850 0 1 {name=l85 sig_type=std_logic lab=VPRE}
 C {lab_pin.sym} 1700 910 0 1 {name=l86 sig_type=std_logic lab=TOP_H}
 C {lab_pin.sym} 1660 880 0 0 {name=l87 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 1700 880 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {under 10 kOhm, so 104 fF lags the bank by under 1 ns} 1740 920 0 0 0.2 0.2 {}
+T {wider for the 104 fF group} 1740 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 880 0 0 {name=MPPH L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 850 0 1 {name=l89 sig_type=std_logic lab=VPRE}
 C {lab_pin.sym} 2120 910 0 1 {name=l90 sig_type=std_logic lab=TOP_H}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 20 1110 0 1 {name=l93 sig_type=std_logic lab=TOP_L}
 C {lab_pin.sym} 20 1170 0 1 {name=l94 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} -20 1140 0 0 {name=l95 sig_type=std_logic lab=sh_l_drv}
 C {lab_pin.sym} 20 1140 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {standard threshold: lvt leaked 1% of a range L packet at ff, 125 C; 2 x minimum so a half-size dummy exists} 60 1180 0 0 0.2 0.2 {}
+T {standard threshold, so the off switch leaks less from a 1.3 V top plate to a 0.55 V node; 2 x minimum so a half-size dummy exists} 60 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1140 0 0 {name=MDL L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1110 0 1 {name=l97 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} 440 1170 0 1 {name=l98 sig_type=std_logic lab=NODE}

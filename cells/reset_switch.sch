@@ -14,4 +14,4 @@ C {lab_pin.sym} 20 130 0 1 {name=l1 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} -20 100 0 0 {name=l2 sig_type=std_logic lab=RST_B}
 C {lab_pin.sym} 20 70 0 1 {name=l3 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 20 100 0 1 {name=l4 sig_type=std_logic lab=VREF}
-T {lvt with its well on VREF keeps 0.7 V of drive at ss, 1.62 V; 8 um keeps the IR drop of 20 nA of leakage under 0.1 mV at ss, 125 C; two fingers share one drain on NODE to halve its junction leakage} 60 140 0 0 0.2 0.2 {}
+T {lvt with its well on VREF, for 0.55 V of drive at ss, 1.62 V; 20 um keeps the IR drop of 20 nA of leakage under 0.1 mV at ss, 125 C; the fingers share their drains on NODE to keep its junction leakage near 1 pA} 60 140 0 0 0.2 0.2 {}
