@@ -25,6 +25,14 @@ xdiode  node 0 sense_diode
 xreset  node vref rst_b vdd reset_switch
 cwire_node node 0 20f
 
+* next stages: the buffer on the node and the clocked comparator, whose
+* input filter also loads V_REF while the bank's kick settles
+xbias   ibias vdd 0 bias
+xbuffer node vbuf vbuf ibias vdd 0 buffer
+xcomp   vbuf vref clk comp_out vdd 0 comparator
+cwire_vbuf vbuf 0 20f
+cwire_comp comp_out 0 10f
+
 * charge into the node through the DAC's own pin, dummies included,
 * integrated by the simulator itself: 1 V is 1 pF x 1 V
 vqmeas  dac_out node 0

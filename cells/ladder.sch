@@ -136,6 +136,7 @@ C {lab_pin.sym} 0 1430 0 1 {name=l92 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 1400 0 0 {name=C2 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 420 1370 0 1 {name=l93 sig_type=std_logic lab=VPRE}
 C {lab_pin.sym} 420 1430 0 1 {name=l94 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1400 0 0 {name=C3 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1400 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 1370 0 1 {name=l95 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 840 1430 0 1 {name=l96 sig_type=std_logic lab=VSS}
+T {2.1 pF on V_PRE; 0.5 pF on V_REF, so that V_REF settles from each bank reset within the high phase, comparator filter included} 60 1440 0 0 0.2 0.2 {}

@@ -209,7 +209,7 @@ table below gives its findings and the parts that now cover them.
      - a separate reset tap breaks VRI's current budget
      - medium
      - the bank resets into the V_REF net after CLK_S; the ladder units are
-       3.2 kOhm and V_REF keeps 1 pF so that it recovers within the high
+       3.2 kOhm and V_REF keeps 0.5 pF so that it recovers within the high
        phase
      - loop bench vri_ua (13.5 to 17.8 uA over the corners); row
        phases_vref_pattern, V_REF at the decision after a share against

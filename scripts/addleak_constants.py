@@ -9,8 +9,8 @@
 # 545 ns after CLK rises over the corners, so the node is sampled at 50 ns
 # and at 950 ns.
 Q_NOM_FC = {
-    0: 6.051,     # range L
-    1: 71.67,     # range H
+    0: 6.052,     # range L
+    1: 71.66,     # range H
 }
 
 F_CLK_HZ     = 500e3

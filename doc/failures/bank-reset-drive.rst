@@ -17,3 +17,10 @@ fingers. V_REF now moves 0.96 mV in the last 100 ns at slow and 0.08 mV at
 typical. The wider switch leaves 1.6 to 2.6 mV of channel charge on the
 bank as it opens (bank_step_mv). That step is the same in every cycle and
 reaches the packet only through exp(-T/(R C)), about 0.1%.
+
+The phases bench then had no comparator on V_REF, although the comparator's
+input filter (20 kOhm and 0.47 pF) hangs on it in the loop. With the buffer
+and the clocked comparator added to the bench's fixture, V_REF moved
+1.33 mV in the last 100 ns at slow. The V_REF capacitor was cut from 1.05 pF
+to 0.53 pF (16 um square), which shortens the tap's recovery: 0.958 mV at
+slow, while the comparator's supply shift fell to 0.12 mV at fast.

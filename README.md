@@ -55,7 +55,7 @@ The operating point is listed in the table below.
 | Bank | 316 cap_mim_m3_1 units of 1.65 um, about 2 pF |
 | R_BANK | res_high_po, 0.35 um by 360 um, T/(R C) about 1.3 at typical |
 | DAC | 1 unit (range L) or 16 units (range H) of the same geometry |
-| Q_NOM | 6.051 fC (range L), 71.67 fC (range H) |
+| Q_NOM | 6.052 fC (range L), 71.66 fC (range H) |
 | f_CLK | 500 kHz |
 
 The DAC's and the bank's switch drivers run from VRI, so that no gate swing
