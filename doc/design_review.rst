@@ -27,8 +27,8 @@ signoff/pending.
        (res_high_po, 0.35 um by 360 um) for exactly the CLK low phase, from
        V_REF toward V_PRE, so R and C cancel in the packet (Section 3)
      - dac bench q_fc at every corner; rows estimate_L and estimate_H, now
-       +2.2% and +6.7% in range L and -0.6% and +6.2% in range H at slow and
-       fast (schematic, sign-off run of commit 6929beb, first attempt of the
+       +1.6% and +5.4% in range L and -0.6% and +6.2% in range H at slow and
+       fast (schematic, sign-off run of commit d27ca95, first attempt of the
        corner work); the crossed sections by make crossings
    * - R2
      - the loop settles at V_REF plus the offset, so a window opened at
@@ -45,7 +45,7 @@ signoff/pending.
      - high
      - the share opens 60 to 97 ns after CLK_S and closes 458 to 663 ns
        before CLK falls over the corners (phase_gen delays 2 and 3)
-     - phases bench, rows phases_stale_share (0.006% at most),
+     - phases bench, rows phases_stale_share (0.002% at most),
        phases_share_after_sample and phases_share_before_fall; planted fault
        tests/faults/share-before-sample.patch
    * - R4
@@ -83,7 +83,7 @@ signoff/pending.
        the kick local and alike on both sides, and the buffer isolates the
        node
      - comparator bench at 1.62, 1.80 and 1.98 V, row
-       comparator_supply_shift (0.16 mV at most at 0.55 V); supply_shift_L
+       comparator_supply_shift (0.12 mV at most at 0.55 V); supply_shift_L
    * - R9
      - loop run time was assumed
      - medium

@@ -69,34 +69,34 @@ sample.
 ## 2 Results
 
 The table below gives every locked row, from the whole sign-off run that
-`.ci/run` made on a clean clone of commit 6929beb on 2026-12-21 (eight cores,
-1260 s). Every figure is from the schematic netlists with estimated wire
+`.ci/run` made on a clean clone of commit d27ca95 on 2026-12-21 (eight cores,
+1788 s while make crossings and make duty shared the cores). Every figure is from the schematic netlists with estimated wire
 loads. No block is drawn yet, so no figure is extracted, and the real-number
 model is not built yet, so no figure is from a model. Each cell gives the
 worst value over the corners named.
 
 | Row | Limit | Typical | Worst over corners | Source |
 |---|---|---|---|---|
-| estimate_L_typical, range L at 85 C | within 5% | -1.00% | | schematic |
-| estimate_H_typical, range H at 125 C | within 5% | +0.89% | | schematic |
-| estimate_L, every corner | within 10% | -1.00% | +2.16% slow, +6.70% fast | schematic |
-| estimate_H, every corner | within 10% | +0.89% | -0.63% slow, +6.25% fast | schematic |
-| supply_shift_L, 1.62 to 1.98 V | within 2% | +0.14% | +0.18% slow | schematic |
-| supply_shift_H, 1.62 to 1.98 V | within 2% | +0.15% | +0.14% slow | schematic |
+| estimate_L_typical, range L at 85 C | within 5% | +0.39% | | schematic |
+| estimate_H_typical, range H at 125 C | within 5% | +0.88% | | schematic |
+| estimate_L, every corner | within 10% | +0.39% | +1.64% slow, +5.35% fast | schematic |
+| estimate_H, every corner | within 10% | +0.88% | -0.64% slow, +6.23% fast | schematic |
+| supply_shift_L, 1.62 to 1.98 V | within 2% | +0.16% | +0.18% slow | schematic |
+| supply_shift_H, 1.62 to 1.98 V | within 2% | +0.14% | +0.18% slow | schematic |
 | buffer_psrr_dc | at least 50 dB | 86.7 dB | 83.3 dB fast | schematic |
 | buffer_psrr_100k | at least 20 dB | 35.0 dB | 32.8 dB slow | schematic |
 | buffer_phase_margin, comparator and wire load | at least 55 deg | 69.0 deg | 65.8 deg fast | schematic |
 | bias_startup, within 1% after the ramp | at most 20 us | 0.24 us | 0.34 us slow | schematic |
-| mismatch_L, sigma of 16 samples | at most 4% | 0.96% | | schematic |
-| mismatch_H, sigma of 16 samples | at most 4% | 0.74% | | schematic |
+| mismatch_L, sigma of 16 samples | at most 4% | 0.70% | | schematic |
+| mismatch_H, sigma of 16 samples | at most 4% | 0.75% | | schematic |
 | power_H, bench reference excluded | at most 110 uW | 38.9 uW | | schematic |
 | model_count_L and model_count_H | within 3% | not built | | |
 | logic_bench_failures, logic_bench_checks | 0, at least 1 | 0 of 7293502 | | Verilator |
 | logic_reset_unknowns | 0 | 0 | | Icarus |
 | flow rows (routing, slack, derate) | | not built | | |
 | resolution_1ms (stretch), estimate from .noise | none | 4.8 mK | 27.8 mK slow (40 C) | schematic |
-| estimate_L_tight and estimate_H_tight (stretch) | within 5% | -1.00%, +0.89% | +6.70%, +6.25% fast | schematic |
-| estimate_L_cold, range L at 40 C (stretch) | within 10% | no window | no window at slow, one pulse in 8 cycles at fast | schematic |
+| estimate_L_tight and estimate_H_tight (stretch) | within 5% | +0.39%, +0.88% | +5.35%, +6.23% fast | schematic |
+| estimate_L_cold, range L at 40 C (stretch) | within 10% | no window | no window at slow, one pulse in 6 cycles at fast | schematic |
 
 At 40 C the diode leaks about 20 pA, so the node droops 15 uV a cycle. The
 node leaves reset at the V_REF level of the CLK fall, about 1 mV above the
@@ -108,20 +108,20 @@ The project's own rows, from the design review, are listed in the next table.
 
 | Row | Limit | Worst over corners | Source |
 |---|---|---|---|
-| dac_swing_L and dac_swing_H, lowest top plate as the precharge opens, less V_REF | at least 0.5 V | 0.535 V (L) and 0.526 V (H), slow | schematic |
-| dac_node_drift_L and dac_node_drift_H, typical | within 5 mV | -1.1 mV and -3.8 mV | schematic |
-| phases_stale_share, beyond the idle cycle's leakage | at most 0.5% of a packet | 0.0057% fast | schematic |
-| phases_clk_s_delay | 150 to 200 ns | 173 ns typical, 137 ns fast, 218 ns slow (unmet) | schematic |
+| dac_swing_L and dac_swing_H, lowest top plate as the precharge opens, less V_REF | at least 0.5 V | 0.537 V (L) and 0.529 V (H), slow | schematic |
+| dac_node_drift_L and dac_node_drift_H, typical | within 5 mV | -1.0 mV and -3.8 mV | schematic |
+| phases_stale_share, beyond the idle cycle's leakage | at most 0.5% of a packet | 0.0016% fast | schematic |
+| phases_clk_s_delay | 150 to 200 ns | 174 ns typical, 137 ns fast, 218 ns slow (unmet) | schematic |
 | phases_share_after_sample | at least 50 ns | 60 ns fast | schematic |
 | phases_share_before_fall | at least 100 ns | 458 ns slow | schematic |
-| phases_share_before_reset and phases_reset_before_charge | at least 10 ns | 11.5 ns and 15.8 ns, fast | schematic |
+| phases_share_before_reset and phases_reset_before_charge | at least 10 ns | 11.4 ns and 15.8 ns, fast | schematic |
 | phases_level_spread, bank and top plates at each charge start | at most 1 mV | 0.37 mV slow | schematic |
 | phases_reset_residual | at most 1 mV | 0.03 mV slow | schematic |
 | phases_vref_settle, V_REF's change in the last 100 ns of the reset | at most 1 mV | 0.96 mV slow | schematic |
 | phases_vref_pattern, V_REF after a share against after none | within 100 uV | 0.5 uV slow | schematic |
 | restore_cycles, from 0 V to within 0.1 mV at each CLK rise | at most 5 cycles | 1 cycle, every corner | schematic |
 | restore_leakage, node 30 mV below V_REF | at most 2 pA | 1.01 pA at 125 C | schematic |
-| comparator_supply_shift, node-referred | within 1 mV | +0.16 mV fast | schematic |
+| comparator_supply_shift, node-referred | within 1 mV | +0.12 mV fast | schematic |
 | comparator_decision, 10 uV overdrive | at most 100 ns | 9.2 ns slow | schematic |
 | decimator_agreement_L and _H | 0 pulses | 0 | schematic |
 | cosim_pins, CODE and VALID on the SPICE pins | 0 mismatches | 0 | d_cosim |
@@ -135,21 +135,21 @@ The estimates at slow and fast stay inside 10% because the packet's move
 with the MIM corner is cancelled by the timed charge. The kit's crossed
 passive sections, res high with cap low and the reverse, which signoff's
 corners do not hold, cannot be cancelled by any R-C network. `make crossings`
-(schematic, 1.62 V, 2026-12-21, build/crossings) gives the figures below,
+(schematic, 1.62 V, commit d27ca95, build/crossings) gives the figures below,
 and they stand in signoff/pending.
 
 | Section | Process | Range L at 85 C | Range H at 125 C |
 |---|---|---|---|
-| res high, cap low | slow | +8.6% | +14.3% |
-| res high, cap low | fast | +13.3% | +18.8% |
-| res low, cap high | slow | -12.5% | -15.6% |
-| res low, cap high | fast | -10.2% | -12.1% |
+| res high, cap low | slow | +8.1% | +14.3% |
+| res high, cap low | fast | +13.4% | +18.7% |
+| res low, cap high | slow | -12.4% | -15.6% |
+| res low, cap high | fast | -10.6% | -12.1% |
 
 The two-point trim of later work removes these terms.
 
 The packet follows the clock's low phase. `make duty` (schematic, typical,
-2026-12-21) gives +1.04% and -0.96% of packet at 49% and 51% duty in range L
-and +0.47% and -0.40% in range H, where the fixed RECHARGE pattern lets the
+commit d27ca95) gives +0.94% and -0.90% of packet at 49% and 51% duty in
+range L and +0.39% and -0.41% in range H, where the fixed RECHARGE pattern lets the
 node drift by up to 9.7 mV and so understates the move. The clock must
 therefore hold 50 +/- 0.5% duty and 500 kHz +/- 1%.
 
@@ -204,14 +204,17 @@ that everything that failed stands in signoff/pending.
 ## 6 Run time
 
 A 200-cycle loop run took 168 to 186 s within the whole sign-off run, eight
-at a time on eight cores, and about 175 s alone at typical in range H, 12 s
+at a time on eight cores (commit 6929beb, before the buffer and comparator
+joined the charge benches), and about 175 s alone at typical in range H, 12 s
 of which load the PDK's models. The bank's charge and reset on every cycle
 made it about 1.7 times slower than the first cut. The planned budget was
 60 s, so it is missed. Gear integration at a 20 ns maximum step was kept
 because a 100 ns step moved the first cut's range L count from 69 to 66
 pulses, while 5 ns and 10 ns steps gave 69 and 70. `.ci/run` on a clean
-clone with an empty HOME took 1260 s on eight cores, so well over an hour
-is expected on two cores.
+clone with an empty HOME took 1275 s on eight cores with nothing beside it
+(commit b5393e2), and 1788 s for commit d27ca95 while make crossings and
+make duty ran on the same cores, so well over an hour is expected on two
+cores.
 
 ## 7 Open items
 
