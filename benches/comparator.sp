@@ -26,7 +26,7 @@ rref_in  vri_src      vri      10
 vnominal nominal      0  {vdd}
 rnominal nominal      0  1meg
 
-xladder  vri vpre vref 0  ladder
+xladder  vri vpre vref 0  addleak_ladder
 cwire_ref  vref  0  20f
 
 * ------------------------------------------------------------------------------
@@ -34,16 +34,16 @@ cwire_ref  vref  0  20f
 * ------------------------------------------------------------------------------
 vinput   source  0  {vcent+vin}
 xrnode   source  node  0  sky130_fd_pr__res_high_po W=0.69 L=20
-xdiode   node  0  sense_diode
+xdiode   node  0  addleak_sense_diode
 
-xbias    ibias  vdd_ana  0  bias
-xbuffer  node  vbuf  vbuf  ibias  vdd_ana  0  buffer
+xbias    ibias  vdd_ana  0  addleak_bias
+xbuffer  node  vbuf  vbuf  ibias  vdd_ana  0  addleak_buffer
 cwire_buf  vbuf  0  20f
 
-xcmp     vbuf  vref  clk  comp  vdd_cmp  0  comparator
+xcmp     vbuf  vref  clk  comp  vdd_cmp  0  addleak_comparator
 
 cwire_comp  comp  0  10f
-xsampler    comp  sample  vdd_ana  0  logic_driver
+xsampler    comp  sample  vdd_ana  0  addleak_logic_driver
 cwire_sample  sample  0  10f
 
 * ------------------------------------------------------------------------------

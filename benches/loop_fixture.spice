@@ -27,7 +27,7 @@ cload_valid valid 0 5f
 
 * replica diode at the V_REF level gives the diode's own leakage
 vrep    rep 0 {vri*11/30}
-xrep    rep 0 sense_diode
+xrep    rep 0 addleak_sense_diode
 
 * cycle 0 starts at the first CLK rise after release, 6 us; the run ends at cycle 200
 .tran 20n 406.5u

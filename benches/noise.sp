@@ -23,7 +23,7 @@ vsup        vdd_src 0 {vdd}
 rsup        vdd_src vdd 1
 vref_in     vri_src 0 {vri}
 rri         vri_src vri 100
-xladder     vri vtap vref 0 ladder
+xladder     vri vtap vref 0 addleak_ladder
 cwire_vtap  vtap 0 30f
 cwire_vref  vref 0 30f
 vlow        low 0 0
@@ -32,7 +32,7 @@ vhigh       high 0 {vdd}
 * shot term: diode current at V_REF through a sense source, read as a voltage
 vbias       bias 0 {vri*11/30} ac 1
 vsense      bias k 0
-xdiode      k 0 sense_diode
+xdiode      k 0 addleak_sense_diode
 hshot       shot 0 vsense 1
 btemp       temper_now 0 v=temper
 
@@ -40,14 +40,14 @@ btemp       temper_now 0 v=temper
 * The operating point is the charge settled at the tap (1.45 V) rather than the
 * 1.2 V at which the gate opens. The top-plate junctions are smaller there, so
 * the rms reads about 2% high in range L.
-xbank       vtap vpre vref low high vri vdd 0 bank
-xcharge     charge_node vpre vref low low low high vri vdd 0 dac
+xbank       vtap vpre vref low high vri vdd 0 addleak_bank
+xcharge     charge_node vpre vref low low low high vri vdd 0 addleak_dac
 vcharge     charge_node 0 {vri*11/30}
 
 * share: both groups on the node, precharge gates off. The node is held at
 * V_REF by a source, and its own 2.7 pF would move the share term by about 2%
 * in range H.
-xshare      node vtap vref high high high high vri vdd 0 dac
+xshare      node vtap vref high high high high vri vdd 0 addleak_dac
 vnode       node 0 {vri*11/30}
 
 .control

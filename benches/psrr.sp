@@ -17,22 +17,22 @@ rvri    vri_source vri   100
 * ------------------------------------------------------------------------------
 * Buffer with its bias, in unity gain
 * ------------------------------------------------------------------------------
-xbias   ibias vdd vss                      bias
+xbias   ibias vdd vss                      addleak_bias
 cwire_ibias ibias vss 10f
 vmeter_buffer vdd vdd_buffer 0
-xbuffer node vbuf vbuf ibias vdd_buffer vss buffer
+xbuffer node vbuf vbuf ibias vdd_buffer vss addleak_buffer
 
 * ------------------------------------------------------------------------------
 * Input node and load
 * ------------------------------------------------------------------------------
-xladder vri vpre vref vss                  ladder
-xdiode  node vss                           sense_diode
+xladder vri vpre vref vss                  addleak_ladder
+xdiode  node vss                           addleak_sense_diode
 xrin    node vref vss sky130_fd_pr__res_high_po W=1 L=31 mult=1
 cwire_node node vss 20f
 
 * Comparator with one clock pulse for its kickback. CLK is low at the
 * operating point, so the AC analysis sees the idle comparator.
-xcomp   vbuf vref clk comp vdd vss         comparator
+xcomp   vbuf vref clk comp vdd vss         addleak_comparator
 vclk    clk_source 0     pulse(0 {vdd} 1u 5n 5n 1u 4u)
 rclk    clk_source clk   1k
 cwire_vbuf vbuf vss 20f

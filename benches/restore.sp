@@ -9,7 +9,7 @@ vsup    vdd_src 0 {vdd}
 rsup    vdd_src vdd 1
 vref_in vri_src 0 {vri}
 rri     vri_src vri 100
-xladder vri vtap vref 0 ladder
+xladder vri vtap vref 0 addleak_ladder
 
 * clock runs and RST_N stays low, so the switch is on from the start
 vclk    clk_src 0 pulse(0 {vdd} 0 5n 5n 995n 2u)
@@ -22,11 +22,11 @@ vrch    rch_src 0 0
 rrch    rch_src recharge 1k
 
 * node at 0 V, loaded as in the loop
-xphase  clk rst_n range_q recharge clk_s chg_b sh_l sh_h rst_bank_b rst_dac_b rst_b vdd 0 phase_gen
-xbank   vtap vpre vref chg_b rst_bank_b vri vdd 0 bank
-xdac    node vpre vref chg_b sh_l sh_h rst_dac_b vri vdd 0 dac
-xdiode  node 0 sense_diode
-xreset  node vref rst_b vdd reset_switch
+xphase  clk rst_n range_q recharge clk_s chg_b sh_l sh_h rst_bank_b rst_dac_b rst_b vdd 0 addleak_phase_gen
+xbank   vtap vpre vref chg_b rst_bank_b vri vdd 0 addleak_bank
+xdac    node vpre vref chg_b sh_l sh_h rst_dac_b vri vdd 0 addleak_dac
+xdiode  node 0 addleak_sense_diode
+xreset  node vref rst_b vdd addleak_reset_switch
 cwire_node node 0 20f
 .ic v(node)=0
 
@@ -37,7 +37,7 @@ vquiet  quiet 0 {vri*11/30}
 vhigh   off_src 0 {vdd}
 roff    off_src off_gate 1k
 vleak   quiet held 0.03
-xoff    held quiet off_gate vdd reset_switch
+xoff    held quiet off_gate vdd addleak_reset_switch
 
 .tran 10n 40u
 .save v(node) v(vref) i(vleak)

@@ -17,9 +17,9 @@ rvri    vri_source vri   100
 * ------------------------------------------------------------------------------
 * Buffer with its bias
 * ------------------------------------------------------------------------------
-xbias   ibias vdd vss                      bias
+xbias   ibias vdd vss                      addleak_bias
 cwire_ibias ibias vss 10f
-xbuffer node inn vbuf ibias vdd vss        buffer
+xbuffer node inn vbuf ibias vdd vss        addleak_buffer
 
 * ------------------------------------------------------------------------------
 * Loop break
@@ -33,13 +33,13 @@ vstimulus stimulus 0 0 ac 1
 * ------------------------------------------------------------------------------
 * Input node and load
 * ------------------------------------------------------------------------------
-xladder vri vpre vref vss                  ladder
-xdiode  node vss                           sense_diode
+xladder vri vpre vref vss                  addleak_ladder
+xdiode  node vss                           addleak_sense_diode
 xrin    node vref vss sky130_fd_pr__res_high_po W=1 L=31 mult=1
 cwire_node node vss 20f
 
 * Comparator idle, CLK held low
-xcomp   vbuf vref clk comp vdd vss         comparator
+xcomp   vbuf vref clk comp vdd vss         addleak_comparator
 vclk    clk_source 0     0
 rclk    clk_source clk   1k
 cwire_vbuf vbuf vss 20f

@@ -65,7 +65,7 @@ acount [d_count11 d_count10 d_count9 d_count8 d_count7 d_count6
 + [COUNT11 COUNT10 COUNT9 COUNT8 COUNT7 COUNT6
 + COUNT5  COUNT4  COUNT3  COUNT2  COUNT1  COUNT0] addleak_dac
 
-xdrv_recharge n_recharge RECHARGE VDD VSS logic_driver
-xdrv_range_q  n_range_q  RANGE_Q  VDD VSS logic_driver
+xdrv_recharge n_recharge RECHARGE VDD VSS addleak_logic_driver
+xdrv_range_q  n_range_q  RANGE_Q  VDD VSS addleak_logic_driver
 
 .ends addleak_logic_io
