@@ -14,10 +14,13 @@ TEMP   ?= 125
 
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+DRAWN    := addleak_sense_diode
+LVS_NETLISTS := $(DRAWN:%=build/lvs/%.spice)
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists logic-build sim psr mc duty crossings core model logic flow test clean
+.PHONY: all netlists layout logic-build sim psr mc duty crossings core model logic flow test clean
 
-all: netlists logic-build
+all: netlists layout logic-build
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -30,6 +33,25 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $< >build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is missing or cut off"; exit 1; }
+
+# Drawn cells are compared against a netlist without the wire loads, which
+# the extraction replaces
+build/lvs/%.spice: cells/%.sch
+	@mkdir -p build/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' -o build/lvs $< >build/lvs/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is missing or cut off"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+layout: $(LVS_NETLISTS) build/layout/magic.log
+
+build/layout/magic.log: layout/addleak_core.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/addleak_core.tcl >$@.tmp 2>&1 || { tail -20 $@.tmp; exit 1; }
+	@if grep -q '^magic drc:' $@.tmp; then grep -A3 '^magic drc:' $@.tmp; exit 1; fi
+	@mv $@.tmp $@
 
 -include rtl/rules.mk
 
