@@ -87,9 +87,14 @@ module addleak_decimator #(
                 cycle <= '0;
                 count <= '0;
                 code  <= count_next;
+                // A new range waits for its own first pulse after a gap, as
+                // after reset, because the node still carries the old
+                // range's packets.
                 if (range_pin != range_q) begin
                     range_q    <= range_pin;
                     code_valid <= 1'b0;
+                    open       <= 1'b0;
+                    run        <= '0;
                 end else begin
                     code_valid <= 1'b1;
                 end

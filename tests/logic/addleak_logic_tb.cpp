@@ -80,8 +80,10 @@ public:
                 elapsed_ = 0;
                 pulses_  = 0;
                 if (pin_ != applied_) {
-                    applied_   = pin_;
-                    code_good_ = false;
+                    applied_      = pin_;
+                    code_good_    = false;
+                    window_open_  = false;
+                    run_          = 0;
                 } else {
                     code_good_ = true;
                 }
@@ -335,10 +337,43 @@ void case_range_in_window(Bench& bench)
     while (bench.reference().elapsed() != 0) bench.step(true, true);
     bench.expect(bench.read().range_q, "range_q moves at the boundary");
     bench.expect(!bench.read().valid, "VALID low for the first window of H");
-    for (int i = 0; i < 2047; ++i) bench.step(true, true);
+
+    // The H window waits for a pulse after a gap, as after reset
+    for (int i = 0; i < 5; ++i) bench.step(true, true);
+    bench.expect(bench.read().count == 0, "no H window during the first run of pulses");
+    bench.step(false, true);
+    bench.step(false, true);
+    bench.expect(bench.read().count == 0, "no H window over the gap");
+    bench.step(true, true);
+    bench.step(false, true);
+    bench.expect(bench.read().count == 1, "H window opens at the first pulse after the gap");
+    for (int i = 0; i < 2046; ++i) bench.step(true, true);
     bench.expect(!bench.read().valid, "VALID low until the window ends");
     bench.step(true, true);
-    bench.expect(bench.read().valid && bench.read().code == 2048, "first H window is valid");
+    bench.expect(bench.read().valid && bench.read().code == 2047, "first H window is valid");
+}
+
+// The same rule from H back to L: the run of L pulses that the node needs
+// after H packets is not counted.
+void case_range_back_to_low(Bench& bench)
+{
+    bench.case_name = "range_back_to_low";
+    bench.reset(true);
+    bench.step(false, true);
+    bench.step(false, true);
+    bench.step(true, true);
+    for (int i = 0; i < 2048; ++i) bench.step(i % 2 == 1, true);
+    bench.expect(bench.read().valid && bench.read().code == 1024, "H window gives 1024");
+
+    for (int i = 0; i < 10; ++i) bench.step(false, false);
+    while (bench.reference().elapsed() != 0) bench.step(true, false);
+    bench.expect(!bench.read().range_q, "range_q moves back at the boundary");
+    for (int i = 0; i < 20; ++i) bench.step(true, false);
+    bench.expect(bench.read().count == 0, "no L window during the run of L pulses");
+    bench.step(false, false);
+    bench.step(true, false);
+    bench.step(false, false);
+    bench.expect(bench.read().count == 1, "L window opens at the first pulse after the gap");
 }
 
 // -----------------------------------------------------------------------------
@@ -385,6 +420,7 @@ int main(int argc, char** argv)
     case_stuck_high(bench, true);
     case_range_before_window(bench);
     case_range_in_window(bench);
+    case_range_back_to_low(bench);
     for (int run = 0; run < 40; ++run) case_random(bench, generator, run);
 
     std::printf("failures = %ld\n", bench.failures());
