@@ -62,9 +62,47 @@ proc draw_sense_diode {} {
 }
 
 # ------------------------------------------------------------------------------
+# Reset switch
+# ------------------------------------------------------------------------------
+# Four 5 um fingers of pfet_01v8_lvt, L 0.35. The n-well ring is tied to
+# VREF with the sources, so the body never forward-biases on the node.
+proc draw_reset_switch {} {
+    load addleak_reset_switch -force
+    device sky130_fd_pr__pfet_01v8_lvt m1 0 0 w 5 l 0.35 nf 4 topc 0
+
+    # gate pads
+    rect metal1 0.735 0.40 2.965 0.63
+
+    # drains to NODE, sources to VREF
+    foreach x {1.21 2.49} {
+        rect metal1 [expr {$x - 0.16}] 1.95 [expr {$x + 0.16}] 2.55
+        rect via1   [expr {$x - 0.13}] 2.0  [expr {$x + 0.13}] 2.5
+    }
+    rect metal2 0.9 1.95 2.8 2.55
+    foreach x {0.57 1.85 3.13} {
+        rect metal1 [expr {$x - 0.16}] 3.95 [expr {$x + 0.16}] 4.55
+        rect via1   [expr {$x - 0.13}] 4.0  [expr {$x + 0.13}] 4.5
+    }
+
+    # n-well ring to VREF
+    rect locali  3.615 3.9  4.3  4.6
+    rect mcon    3.75  4.0  4.15 4.5
+    rect metal1  3.615 3.9  4.3  4.6
+    rect via1    3.8   4.05 4.1  4.45
+    rect metal2  0.25  3.9  4.3  4.6
+
+    pin NODE  metal2 1.5  2.0  2.2  2.5  1
+    pin VREF  metal2 1.5  4.0  2.2  4.5  2
+    pin RST_B metal1 1.6  0.42 2.1  0.61 3
+    rect metal1  4.6 0 5.1 0.5
+    pin VDD   metal1 4.6  0    5.1  0.5  4
+    finish addleak_reset_switch
+}
+
+# ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------
-set cells {sense_diode}
+set cells {sense_diode reset_switch}
 if {[info exists ::env(CORE_CELLS)]} {
     set cells $::env(CORE_CELLS)
 }
