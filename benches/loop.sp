@@ -12,8 +12,12 @@ meas tran leak avg i(vrep) from=6u to=406u
 meas tran isup avg i(vsup) from=6u to=406u
 meas tran iref avg i(vref_in) from=6u to=406u
 meas tran vsrc avg v(vdd_src) from=6u to=406u
+meas tran vpin avg v(vri) from=6u to=406u
 let leakage_na = -leak * 1e9
-let power_uw = -isup * vsrc * 1e6
+
+* the IP's draw from VDD and from VRI at its pin; the reference's own
+* source resistance is left out
+let power_uw = (-isup * vsrc - iref * vpin) * 1e6
 let vri_ua = -iref * 1e6
 echo "leakage_na = $&leakage_na"
 echo "power_uw = $&power_uw"

@@ -19,3 +19,9 @@ CYCLE0_S     = 6e-6      # first CLK rise after RST_N is released
 CYCLES       = 200       # cycles counted after release
 SAMPLE_S     = 0.95e-6   # DOUT and the node after the share, from each CLK rise
 BEFORE_S     = 0.05e-6   # the node before the share opens
+
+# Kickback windows
+EDGE_BEFORE_S   = 0.3e-6    # droop line from before the CLK rise
+EDGE_AFTER_S    = 1.3e-6    # to 0.3 us after the CLK fall
+DECIDE_BEFORE_S = 0.01e-6   # V_REF read just before the decision
+SETTLE_SPAN_S   = 0.2e-6    # and 200 ns earlier

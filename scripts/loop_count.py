@@ -6,6 +6,7 @@
 write into $SIGNOFF_DIR and prints the loop's figures as name = value."""
 
 import argparse
+import bisect
 import os
 import sys
 
@@ -140,6 +141,48 @@ def node_terms(columns, scale, bits, start):
     return step, last - first, threshold
 
 
+def edge_departure(columns, scale, bits, start):
+    """Largest departure of the node from its droop line around the CLK edges
+    of cycles without a share, from 0.3 us before the rise to 0.3 us after
+    the fall."""
+    time = columns[scale]
+    node = columns[NODE]
+    worst, used = 0.0, 0
+    for cycle in range(start, len(bits)):
+        if bits[cycle]:
+            continue
+        edge = k.CYCLE0_S + cycle * k.PERIOD_S
+        first, last = edge - k.EDGE_BEFORE_S, edge + k.EDGE_AFTER_S
+        if last > time[-1]:
+            break
+        level_first = at(columns, scale, NODE, first)
+        level_last = at(columns, scale, NODE, last)
+        slope = (level_last - level_first) / (last - first)
+        low = bisect.bisect_right(time, first)
+        high = bisect.bisect_left(time, last)
+        for index in range(low, high):
+            line = level_first + slope * (time[index] - first)
+            worst = max(worst, abs(node[index] - line))
+        used += 1
+    if not used:
+        raise WaveError("no cycle without a share in the window, so the node's edges are not measured")
+    return worst
+
+
+def vref_before_rise(columns, scale, start):
+    """Largest move of V_REF over the last 200 ns before each CLK rise in the
+    window. A kick that decays faster than about 290 ns leaves a move larger
+    than its residue at the rise; a slower tail leaves a move smaller than
+    its residue."""
+    worst = 0.0
+    for cycle in range(start + 1, k.CYCLES + 1):
+        edge = k.CYCLE0_S + cycle * k.PERIOD_S
+        late = at(columns, scale, VREF, edge - k.DECIDE_BEFORE_S)
+        early = at(columns, scale, VREF, edge - k.DECIDE_BEFORE_S - k.SETTLE_SPAN_S)
+        worst = max(worst, abs(late - early))
+    return worst
+
+
 def loop_figures(wave_path, figures_path, range_bit):
     columns, scale = read_wave(wave_path)
     measured = read_figures(figures_path)
@@ -167,6 +210,8 @@ def loop_figures(wave_path, figures_path, range_bit):
         "step_mv": 1e3 * step,
         # count less the pulses that went into raising the node over the window
         "corrected_count": count - change / step,
+        "node_edge_mv": 1e3 * edge_departure(columns, scale, bits, start),
+        "vref_rise_uv": 1e6 * vref_before_rise(columns, scale, start),
     }
 
 
@@ -199,7 +244,7 @@ def main(argv=None):
             figures = loop_figures(os.path.join(folder, "loop_wave.txt"),
                                    os.path.join(folder, "loop_figures.txt"), range_bit)
             for name in ("count", "window_cycles", "estimate_na", "error_pct",
-                         "decimator_count", "threshold_mv"):
+                         "decimator_count", "threshold_mv", "node_edge_mv", "vref_rise_uv"):
                 show(name, figures[name])
             show("decimator_difference", figures["decimator_count"] - figures["count"])
         else:

@@ -191,3 +191,74 @@ def test_missing_range_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_RANGE", raising=False)
     assert loop_count.main(["--dir", str(tmp_path)]) == 1
     assert loop_count.main(["--dir", str(tmp_path), "--range", "2"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Kickback figures
+# ------------------------------------------------------------------------------
+def edge_wave(bits, bumps=None, vref_steps=None, droop_per_s=400.0):
+    """Node on a straight droop with bumps (cycle: volts at 0.5 us after the
+    rise) and V_REF with steps (cycle: volts, from 100 ns before the rise to
+    50 ns after it)."""
+    bumps = bumps or {}
+    vref_steps = vref_steps or {}
+    time, node, vref = [], [], []
+    step = 0.02e-6
+    end = k.CYCLE0_S + (len(bits) + 1) * k.PERIOD_S
+    count = int(end / step) + 1
+    for index in range(count):
+        t = index * step
+        cycle = int((t - k.CYCLE0_S) // k.PERIOD_S)
+        offset = t - k.CYCLE0_S - cycle * k.PERIOD_S
+        level = VREF - droop_per_s * t
+        if cycle in bumps and abs(offset - 0.5e-6) < 0.5 * step:
+            level += bumps[cycle]
+        time.append(t)
+        node.append(level)
+        if offset > k.PERIOD_S - 0.1e-6:
+            vref.append(VREF + vref_steps.get(cycle + 1, 0.0))
+        elif offset < 0.05e-6:
+            vref.append(VREF + vref_steps.get(cycle, 0.0))
+        else:
+            vref.append(VREF)
+    columns = {"time": time, loop_count.NODE: node, loop_count.VREF: vref}
+    return columns, "time"
+
+
+def test_edge_departure_finds_the_largest_bump_in_either_order():
+    bits = [0, 1] * (k.CYCLES // 2)
+    for bumps in ({4: 0.3e-3, 10: 0.7e-3}, {4: 0.7e-3, 10: 0.3e-3}):
+        columns, scale = edge_wave(bits, bumps=bumps)
+        assert loop_count.edge_departure(columns, scale, bits, 2) == pytest.approx(0.7e-3, rel=1e-3)
+
+
+def test_edge_departure_ignores_cycles_with_a_share():
+    bits = [0, 1] * (k.CYCLES // 2)
+    columns, scale = edge_wave(bits, bumps={5: 2e-3, 8: 0.2e-3})
+    assert loop_count.edge_departure(columns, scale, bits, 2) == pytest.approx(0.2e-3, rel=1e-3)
+
+
+def test_edge_departure_of_a_clean_droop_is_zero():
+    bits = [0, 1] * (k.CYCLES // 2)
+    columns, scale = edge_wave(bits)
+    assert loop_count.edge_departure(columns, scale, bits, 2) < 1e-9
+
+
+def test_edge_departure_needs_a_cycle_without_a_share():
+    bits = [1] * k.CYCLES
+    columns, scale = edge_wave(bits)
+    with pytest.raises(loop_count.WaveError):
+        loop_count.edge_departure(columns, scale, bits, 2)
+
+
+def test_vref_before_rise_finds_the_largest_move_in_either_order():
+    bits = [0, 1] * (k.CYCLES // 2)
+    for steps in ({20: 50e-6, 30: -150e-6}, {20: -150e-6, 30: 50e-6}):
+        columns, scale = edge_wave(bits, vref_steps=steps)
+        assert loop_count.vref_before_rise(columns, scale, 2) == pytest.approx(150e-6, rel=1e-3)
+
+
+def test_vref_before_rise_skips_cycles_before_the_window():
+    bits = [0, 1] * (k.CYCLES // 2)
+    columns, scale = edge_wave(bits, vref_steps={3: 1e-3, 40: 20e-6})
+    assert loop_count.vref_before_rise(columns, scale, 10) == pytest.approx(20e-6, rel=1e-3)
