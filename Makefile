@@ -18,7 +18,7 @@ DRAWN    := addleak_sense_diode addleak_reset_switch
 LVS_NETLISTS := $(DRAWN:%=build/lvs/%.spice)
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout logic-build sim psr mc duty crossings core model logic flow test clean
+.PHONY: all netlists layout logic-build sim psr mc duty code-window crossings core model logic flow test clean
 
 all: netlists layout logic-build
 
@@ -94,6 +94,12 @@ mc: all
 duty: netlists
 	$(SIGNOFF_SIM) duty --corner typical --at temp=85 --at range=0 --samples 0 --out build/sim/duty_l
 	$(SIGNOFF_SIM) duty --corner typical --at temp=125 --at range=1 --samples 0 --out build/sim/duty_h
+
+# CODE of one whole range H window at fast, 125 C, 1.62 V and 1.98 V, outside
+# CI; two ngspice runs of about 40 minutes
+code-window: all
+	$(SIGNOFF_SIM) code_window --corner fast --at temp=125 --at range=1 --at vdd=1.62,1.98 \
+	  --samples 0 -j 2 --out build/sim/code_window | grep -v '^row '
 
 # res high with cap low and res low with cap high at slow and fast, 1.62 V,
 # outside CI; two ngspice runs at a time, about 25 minutes

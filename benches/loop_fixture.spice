@@ -28,8 +28,3 @@ cload_valid valid 0 5f
 * replica diode at the V_REF level gives the diode's own leakage
 vrep    rep 0 {vri*11/30}
 xrep    rep 0 addleak_sense_diode
-
-* cycle 0 starts at the first CLK rise after release, 6 us; the run ends at cycle 200
-.tran 20n 406.5u
-.save v(dout) v(vdd_src) v(vri) v(xdut.xanalog.node) v(xdut.xanalog.vref) i(vrep) i(vsup) i(vref_in)
-+ v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9) v(n10) v(n11)

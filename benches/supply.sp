@@ -6,6 +6,11 @@ Addleak loop at both supply ends
 .include $ROOT/benches/loop_fixture.spice
 .model addleak_logic_model d_cosim(simulation="$ROOT/build/logic/addleak_logic.so")
 
+* cycle 0 starts at the first CLK rise after release, 6 us; the run ends at cycle 200
+.tran 20n 406.5u
+.save v(dout) v(vdd_src) v(vri) v(xdut.xanalog.node) v(xdut.xanalog.vref) i(vrep) i(vsup) i(vref_in)
++ v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9) v(n10) v(n11)
+
 .control
 set wr_singlescale
 set wr_vecnames
