@@ -76,11 +76,11 @@ C {lab_pin.sym} 2120 330 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 390 0 1 {name=l42 sig_type=std_logic lab=CHG_B}
 C {lab_pin.sym} 2080 360 0 0 {name=l43 sig_type=std_logic lab=chg_2}
 C {lab_pin.sym} 2120 360 0 1 {name=l44 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 0 620 0 0 {name=RD1 W=0.35 L=320 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 620 0 0 {name=RD1 W=0.35 L=205 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 590 0 1 {name=l45 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 0 650 0 1 {name=l46 sig_type=std_logic lab=clk_d}
 C {lab_pin.sym} -20 620 0 0 {name=l47 sig_type=std_logic lab=VSS}
-T {330 kOhm into 1 pF sets about 175 ns to CLK_S} 60 660 0 0 0.2 0.2 {}
+T {about 200 kOhm into 1 pF sets about 175 ns to CLK_S} 60 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 620 0 0 {name=CD1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 420 590 0 1 {name=l48 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 650 0 1 {name=l49 sig_type=std_logic lab=VSS}
@@ -90,13 +90,13 @@ C {lab_pin.sym} 860 650 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 620 0 0 {name=l52 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 860 620 0 1 {name=l53 sig_type=std_logic lab=VSS}
 T {empties the delay at the CLK fall so every cycle starts from 0 V} 900 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 620 0 0 {name=MND1A L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 620 0 0 {name=MND1A L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 590 0 1 {name=l54 sig_type=std_logic lab=n1_b}
 C {lab_pin.sym} 1280 650 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1240 620 0 0 {name=l56 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1280 620 0 1 {name=l57 sig_type=std_logic lab=VSS}
-T {long channel limits crowbar on the slow edge} 1320 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 620 0 0 {name=MPD1A L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {weak long NMOS puts the trip point |Vtp| below VDD: at ss and 1.62 V it trips earlier, against the slower R and C} 1320 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 620 0 0 {name=MPD1A L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 590 0 1 {name=l58 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1700 650 0 1 {name=l59 sig_type=std_logic lab=n1_b}
 C {lab_pin.sym} 1660 620 0 0 {name=l60 sig_type=std_logic lab=n1}
