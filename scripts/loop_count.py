@@ -183,6 +183,44 @@ def vref_before_rise(columns, scale, start):
     return worst
 
 
+def fixed_window(columns, scale, bits, first):
+    """Pulses, node change and per-cycle node moves from cycle first to the
+    end of the run, with no first-pulse rule, so that a cold run with no
+    pulse still gives its droop."""
+    rises, droops = [], []
+    for cycle in range(first, len(bits)):
+        edge = k.CYCLE0_S + cycle * k.PERIOD_S
+        move = at(columns, scale, NODE, edge + k.SAMPLE_S) - at(columns, scale, NODE, edge + k.BEFORE_S)
+        (rises if bits[cycle] else droops).append(move)
+    start = at(columns, scale, NODE, k.CYCLE0_S + first * k.PERIOD_S - 0.01e-6)
+    end = at(columns, scale, NODE, k.CYCLE0_S + k.CYCLES * k.PERIOD_S - 0.01e-6)
+    return sum(bits[first:]), end - start, rises, droops
+
+
+def supply_shift(low, high):
+    """Shift of the node-corrected density from the low to the high supply.
+    Each side is (pulses, node change, rises, droops) from fixed_window. The
+    node step per pulse is the mean over both runs of the pulse cycles' rise
+    less the mean droop; with no pulse in either run it cancels."""
+    steps = []
+    for pulses, change, rises, droops in (low, high):
+        if not droops:
+            raise WaveError("the window holds no cycle without a pulse")
+        if rises:
+            steps.append(sum(rises) / len(rises) - sum(droops) / len(droops))
+    if steps:
+        step = sum(steps) / len(steps)
+        if step <= 0:
+            raise WaveError("the node does not rise on a pulse")
+        density_low = low[0] - low[1] / step
+        density_high = high[0] - high[1] / step
+    else:
+        density_low, density_high = -low[1], -high[1]
+    if not density_low > 0:
+        raise WaveError("the low-supply run shows no leakage (corrected density %g)" % density_low)
+    return 100.0 * (density_high / density_low - 1.0)
+
+
 def loop_figures(wave_path, figures_path, range_bit):
     columns, scale = read_wave(wave_path)
     measured = read_figures(figures_path)
@@ -248,17 +286,17 @@ def main(argv=None):
                 show(name, figures[name])
             show("decimator_difference", figures["decimator_count"] - figures["count"])
         else:
-            low = loop_figures(os.path.join(folder, "supply_low_wave.txt"),
-                               os.path.join(folder, "supply_low_figures.txt"), range_bit)
-            high = loop_figures(os.path.join(folder, "supply_high_wave.txt"),
-                                os.path.join(folder, "supply_high_figures.txt"), range_bit)
-            density_low = low["corrected_count"] / low["window_cycles"]
-            density_high = high["corrected_count"] / high["window_cycles"]
-            show("count_low", low["count"])
-            show("count_high", high["count"])
-            show("shift_pct", 100.0 * (density_high / density_low - 1.0))
-            show("raw_shift_pct", 100.0 * ((high["count"] / high["window_cycles"])
-                                           / (low["count"] / low["window_cycles"]) - 1.0))
+            runs = []
+            for side in ("low", "high"):
+                columns, scale = read_wave(os.path.join(folder, "supply_%s_wave.txt" % side))
+                measured = read_figures(os.path.join(folder, "supply_%s_figures.txt" % side))
+                if "vdd" not in measured:
+                    raise WaveError("supply_%s_figures.txt holds no vdd" % side)
+                bits = decisions(columns, scale, measured["vdd"])
+                runs.append(fixed_window(columns, scale, bits, k.SUPPLY_FIRST_CYCLE))
+            show("count_low", runs[0][0])
+            show("count_high", runs[1][0])
+            show("shift_pct", supply_shift(runs[0], runs[1]))
     except (WaveError, ValueError, ZeroDivisionError) as error:
         print("loop_count: %s" % error, file=sys.stderr)
         return 1

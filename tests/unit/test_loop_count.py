@@ -138,13 +138,35 @@ def test_supply_shift_both_orders(tmp_path, capsys):
     assert -15 < down < -5
 
 
-def test_supply_correction_removes_node_change(tmp_path, capsys):
-    # equal densities, but the node climbs in the high run: the raw counts differ, the corrected ones less
-    write_run(tmp_path, pattern(40, 100, head=[0]), prefix="supply_low", step=0.002, droop=0.0008)
-    write_run(tmp_path, pattern(41, 100, head=[0]), prefix="supply_high", step=0.002, droop=0.0008)
-    assert run(tmp_path, "--supply") == 0
-    got = figures(capsys)
-    assert abs(got["shift_pct"]) < abs(got["raw_shift_pct"])
+def test_supply_correction_removes_node_change():
+    # equal leakage, but the node ends one step higher in the high run
+    rises, droops = [2.0e-3] * 40, [-0.8e-3] * 140
+    low = (40, 0.0, rises, droops)
+    high = (41, 2.8e-3, [2.0e-3] * 41, [-0.8e-3] * 139)
+    assert loop_count.supply_shift(low, high) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_supply_shift_without_pulses_is_the_droop_ratio_in_both_orders():
+    low = (0, -2.0e-3, [], [-11e-6] * 180)
+    high = (0, -2.1e-3, [], [-11.5e-6] * 180)
+    assert loop_count.supply_shift(low, high) == pytest.approx(5.0, rel=1e-9)
+    assert loop_count.supply_shift(high, low) == pytest.approx(100 * (2.0 / 2.1 - 1), rel=1e-9)
+
+
+def test_supply_shift_takes_the_step_from_the_run_with_a_pulse():
+    # one pulse of 2.2 mV less the droop in the low run; none in the high run
+    low = (1, -0.4e-3, [2.2e-3], [-15e-6] * 179)
+    high = (0, -2.9e-3, [], [-16e-6] * 180)
+    step = 2.2e-3 + 15e-6
+    want = 100 * ((2.9e-3 / step) / (1 + 0.4e-3 / step) - 1)
+    assert loop_count.supply_shift(low, high) == pytest.approx(want, rel=1e-9)
+
+
+def test_supply_shift_needs_idle_cycles_and_leakage():
+    with pytest.raises(loop_count.WaveError):
+        loop_count.supply_shift((5, 0.0, [2e-3] * 5, []), (5, 0.0, [2e-3] * 5, [-1e-3]))
+    with pytest.raises(loop_count.WaveError):
+        loop_count.supply_shift((0, 1e-3, [], [1e-6] * 10), (0, -1e-3, [], [-1e-6] * 10))
 
 
 # ------------------------------------------------------------------------------
