@@ -101,8 +101,8 @@ code-window: all
 	$(SIGNOFF_SIM) code_window --corner fast --at temp=125 --at range=1 --at vdd=1.62,1.98 \
 	  --samples 0 -j 2 --out build/sim/code_window | grep -v '^row '
 
-# res high with cap low and res low with cap high at slow and fast, 1.62 V,
-# outside CI; two ngspice runs at a time, about 25 minutes
+# each block bench at the crossings of the corners, and the loop and dac on
+# the crossed passive sections, outside CI; two runs at a time, about 45 minutes
 crossings: all
 	$(PYTHON) scripts/crossings.py
 

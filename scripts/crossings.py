@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# crossings.py   DAC and loop at crossed res and cap corners
+# crossings.py   Block benches at the crossings of the corners
 # ==============================================================================
-"""Runs the dac and loop benches at the slow and fast corners with res and cap
-taken from opposite passive corners, and prints their figures as one table."""
+"""Runs each block's shortest bench once at the crossings that the corners
+leave out, and the loop and dac benches on the crossed passive sections, and
+writes their figures as one report."""
 
+import datetime
 import glob
 import math
 import os
@@ -18,13 +20,37 @@ ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT    = os.path.join(ROOT, "build", "crossings")
 CONFIG = "signoff/addleak.toml"
 
-RANGES   = {"L": (0, 85), "H": (1, 125)}                  # range bit, temperature (C)
-CORNERS  = ("slow", "fast")
-SECTIONS = {"hl": ("high", "low"), "lh": ("low", "high")}   # res, cap
-FIGURES  = {"dac": ("q_fc", "swing_v"), "loop": ("count", "error_pct", "estimate_na")}
-VDD      = 1.62
-WORKERS  = 2
-MINUTES  = 30
+CASES = {
+    # name:              (corner, settings of the block benches, res and cap)
+    "slow-cold":         ("slow",    {"temp": 40},                 None),
+    "fast-hot-1.62V":    ("fast",    {"temp": 125, "vdd": 1.62},   None),
+    "ss-passives-low":   ("slow",    {"temp": 40},                 ("low", "low")),
+    "ff-passives-high":  ("fast",    {"temp": 125},                ("high", "high")),
+    "hl-tt":             ("typical", {},                           ("high", "low")),
+    "lh-tt":             ("typical", {},                           ("low", "high")),
+}
+TRANSISTOR_CASES = ("slow-cold", "fast-hot-1.62V", "ss-passives-low", "ff-passives-high")
+
+# configuration, bench, own settings, figures
+BLOCKS = [
+    ("signoff/addleak_sense_diode.toml", "diode",      {},           ("capacitance_pf", "leakage_na")),
+    (CONFIG,                             "startup",    {},           ("settle_us",)),
+    (CONFIG,                             "stability",  {},           ("phase_margin_deg", "gbw_mhz")),
+    (CONFIG,                             "psrr",       {},           ("dc_db", "at_100k_db")),
+    (CONFIG,                             "comparator", {},           ("threshold_shift_mv", "decision_10uv_ns")),
+    (CONFIG,                             "restore",    {},           ("settle_cycles", "leak_pa")),
+    (CONFIG,                             "phases",     {"range": 0}, ("clk_s_delay_ns", "share_after_clk_s_ns",
+                                                                      "share_before_clk_fall_ns", "stale_share_pct",
+                                                                      "level_spread_mv", "reset_residual_mv",
+                                                                      "vref_drift_mv")),
+]
+
+# the loop and the dac run at each range's upper temperature in every case
+RANGES  = {"L": (0, 85), "H": (1, 125)}
+WHOLE   = {"dac": ("q_fc", "swing_v"), "loop": ("count", "error_pct", "estimate_na")}
+WORKERS = 2
+MINUTES = 30
+REPORT  = os.path.join(ROOT, "doc", "crossings.rst")
 
 PASSIVES = {
     "res": re.compile(r"continuous/parameters_res_(\w+?)\.spice"),
@@ -103,13 +129,13 @@ def fresh(folder):
     return folder
 
 
-def paired_run(bench, corner, range_name):
-    """signoff's own run at the corner, whose deck the crossings start from."""
-    range_bit, temp = RANGES[range_name]
-    out = fresh(os.path.join(OUT, "signoff", "%s_%s_%s" % (bench, corner, range_name)))
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", "temp=%d" % temp,
-               "--at", "range=%d" % range_bit, "--at", "vdd=%g" % VDD, "--samples", "0", "-j", "1", "--out", out]
-    # signoff exits 1 when a row is missed, as estimate_L is at slow, so only the deck's presence counts here
+def signoff_run(name, config, bench, corner, settings):
+    """signoff's own run of one case, whose deck a crossing starts from."""
+    out = fresh(os.path.join(OUT, "signoff", name))
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", out]
+    for key, value in settings.items():
+        command += ["--at", "%s=%g" % (key, value)]
+    # signoff exits 1 when a row is missed, so only the deck and its log count here
     with open(out + ".log", "w") as log:
         subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     folders = [os.path.dirname(deck) for deck in glob.glob(os.path.join(out, "spec", bench, "*", "run.sp"))]
@@ -118,11 +144,11 @@ def paired_run(bench, corner, range_name):
     return out, folders[0]
 
 
-def crossed_run(out, source, section, bench, corner, range_name):
-    res, cap = SECTIONS[section]
-    folder = fresh(os.path.join(OUT, section, "%s_%s_%s" % (bench, corner, range_name)))
+def crossed_run(name, out, source, passives):
+    """The signoff deck again with its res and cap includes swapped."""
+    folder = fresh(os.path.join(OUT, name))
     with open(os.path.join(source, "run.sp")) as handle:
-        deck = cross(handle.read(), res, cap)
+        deck = cross(handle.read(), *passives)
     init = os.path.join(out, "spice")
     with open(os.path.join(init, ".spiceinit")) as handle:
         stray = foreign_paths(deck + handle.read(), [ROOT, os.environ["PDK_ROOT"].rstrip("/")])
@@ -146,68 +172,124 @@ def crossed_run(out, source, section, bench, corner, range_name):
     problems = errors(text)
     if status or problems:
         raise CrossingError("%s: exit %d, %s" % (log_path, status, "; ".join(problems[:3]) or "no error line"))
+    return folder, text
 
+
+def loop_post(folder, range_bit):
+    post = subprocess.run([sys.executable, "scripts/loop_count.py", "--dir", folder, "--range", str(range_bit)],
+                          cwd=ROOT, capture_output=True, text=True)
+    with open(os.path.join(folder, "post.log"), "w") as handle:
+        handle.write(post.stdout + post.stderr)
+    if post.returncode:
+        raise CrossingError("loop_count failed in %s: %s" % (folder, post.stderr.strip()))
+    return post.stdout
+
+
+def job(case, config, bench, settings, names, range_bit=None):
+    corner, case_settings, passives = CASES[case]
+    settings = dict(case_settings, **settings)
+    name = "%s/%s%s" % (case, bench, "" if range_bit is None else "_" + "LH"[range_bit])
+    out, source = signoff_run(name, config, bench, corner, settings)
+    if passives:
+        folder, text = crossed_run(name, out, source, passives)
+    else:
+        folder = source
+        with open(os.path.join(source, "run.log")) as handle:
+            text = handle.read()
+        problems = errors(text)
+        if problems:
+            raise CrossingError("%s/run.log: %s" % (source, "; ".join(problems[:3])))
     if bench == "loop":
-        post = subprocess.run([sys.executable, "scripts/loop_count.py", "--dir", folder,
-                               "--range", str(RANGES[range_name][0])],
-                              cwd=ROOT, capture_output=True, text=True)
-        with open(os.path.join(folder, "post.log"), "w") as handle:
-            handle.write(post.stdout + post.stderr)
-        if post.returncode:
-            raise CrossingError("loop_count failed in %s: %s" % (folder, post.stderr.strip()))
-        text = post.stdout
+        text = loop_post(folder, range_bit)
     try:
-        return figures(text, FIGURES[bench])
+        return figures(text, names)
     except CrossingError as error:
         raise CrossingError("%s: %s" % (folder, error))
 
 
-def job(bench, corner, range_name):
-    out, source = paired_run(bench, corner, range_name)
-    results = {}
-    for section in SECTIONS:
-        try:
-            results[section] = crossed_run(out, source, section, bench, corner, range_name)
-        except (CrossingError, OSError) as error:
-            results[section] = CrossingError(str(error))
-    return results
+def tasks():
+    for case in TRANSISTOR_CASES:
+        for config, bench, settings, names in BLOCKS:
+            yield case, config, bench, settings, names, None
+    for case in CASES:
+        for bench, names in WHOLE.items():
+            for range_bit, temp in RANGES.values():
+                yield case, CONFIG, bench, {"temp": temp, "range": range_bit}, names, range_bit
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+def table(rows):
+    """One line per run: case, bench, range and its figures, or why it failed."""
+    lines = []
+    for (case, bench, range_name), result in rows:
+        if isinstance(result, Exception):
+            text = "failed: %s" % result
+        else:
+            text = ", ".join("%s %.4g" % (name, value) for name, value in result.items())
+        lines.append("%-17s %-11s %-2s %s" % (case, bench, range_name, text))
+    return "\n".join(lines)
+
+
+def commit():
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+
+
+def report(rows, started):
+    extracted = ", ".join(sorted(cell for cell in drawn_cells())) or "none"
+    header = [
+        "Crossings of the corners",
+        "========================",
+        "",
+        ".. Generated by scripts/crossings.py (make crossings); do not edit by hand.",
+        "",
+        "The figures below come from make crossings, run on %s from commit %s. Drawn cells"
+        % (started.strftime("%Y-%m-%d"), commit()),
+        "simulated from their extracted netlists: %s. Every other block is its schematic." % extracted,
+        "The cases are signoff's slow corner at 40 C, its fast corner at 125 C and 1.62 V, each",
+        "again with the passives swapped to the other side (ss with res and cap low, ff with",
+        "res and cap high), and the kit's crossed passive sections at tt (hl is res high with cap",
+        "low, lh the reverse). The loop and the dac bench run at each range's upper",
+        "temperature in every case. The figures are printed, not judged.",
+        "",
+        "::",
+        "",
+    ]
+    return "\n".join(header) + "\n".join("    " + line for line in table(rows).splitlines()) + "\n"
+
+
+def drawn_cells():
+    with open(os.path.join(ROOT, CONFIG)) as handle:
+        text = handle.read()
+    return re.findall(r'^layout\s*=\s*"build/layout/(\w+)\.gds"', text, re.M)
 
 
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
-COLUMNS = [("q_fc", "%10.4f"), ("swing_v", "%9.4f"), ("count", "%7d"), ("error_pct", "%+11.2f"), ("estimate_na", "%13.4f")]
-
-
-def table(rows):
-    lines = ["section  corner  range" + "".join("%*s" % (len(form % 0), name) for name, form in COLUMNS)]
-    for (section, corner, range_name), values in sorted(rows.items()):
-        cells = [form % values[name] if name in values else "%*s" % (len(form % 0), "failed")
-                 for name, form in COLUMNS]
-        lines.append("%-8s %-7s %-5s" % (section, corner, range_name) + "".join(cells))
-    return "\n".join(lines)
-
-
 def main():
+    started = datetime.datetime.now()
     os.makedirs(OUT, exist_ok=True)
-    tasks = [(bench, corner, range_name) for bench in ("loop", "dac") for corner in CORNERS for range_name in RANGES]
-    rows = {(section, corner, range_name): {} for section in SECTIONS for corner in CORNERS for range_name in RANGES}
-    failures = []
+    work = list(tasks())
+    rows, failures = [], []
     with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {task: pool.submit(job, *task) for task in tasks}
-        for (bench, corner, range_name), future in futures.items():
+        futures = [(task, pool.submit(job, *task)) for task in work]
+        for (case, config, bench, settings, names, range_bit), future in futures:
+            key = (case, bench, "" if range_bit is None else "LH"[range_bit])
             try:
-                results = future.result()
+                rows.append((key, future.result()))
             except (CrossingError, OSError) as error:
-                failures.append("%s %s %s: %s" % (bench, corner, range_name, error))
-                continue
-            for section, result in results.items():
-                if isinstance(result, CrossingError):
-                    failures.append("%s %s %s %s: %s" % (bench, section, corner, range_name, result))
-                else:
-                    rows[section, corner, range_name].update(result)
-    print(table(rows))
-    print("runs in %s" % os.path.relpath(OUT, ROOT))
+                rows.append((key, error))
+                failures.append("%s %s %s: %s" % (case, bench, key[2], error))
+    text = report(rows, started)
+    with open(REPORT, "w") as handle:
+        handle.write(text)
+    print(text)
     for failure in failures:
         print("crossings: " + failure, file=sys.stderr)
     return 1 if failures else 0

@@ -97,8 +97,16 @@ def test_foreign_paths():
 
 
 def test_table_marks_a_failed_crossing():
-    rows = {("hl", "slow", "L"): {"q_fc": 5.561, "swing_v": 0.6781, "count": 79.0, "error_pct": 8.63, "estimate_na": 1.232},
-            ("lh", "slow", "L"): {"q_fc": 6.906, "swing_v": 0.6307}}
+    rows = [(("hl-tt", "loop", "L"), {"count": 79.0, "error_pct": 8.63}),
+            (("lh-tt", "dac", "H"), crossings.CrossingError("exit 1, no error line"))]
     lines = crossings.table(rows).splitlines()
-    assert lines[1].split() == ["hl", "slow", "L", "5.5610", "0.6781", "79", "+8.63", "1.2320"]
-    assert lines[2].split() == ["lh", "slow", "L", "6.9060", "0.6307", "failed", "failed", "failed"]
+    assert lines[0].split() == ["hl-tt", "loop", "L", "count", "79,", "error_pct", "8.63"]
+    assert lines[1].split()[:4] == ["lh-tt", "dac", "H", "failed:"]
+
+
+def test_every_case_runs_the_loop_and_dac_in_both_ranges():
+    work = list(crossings.tasks())
+    whole = {(case, bench, range_bit) for case, _, bench, _, _, range_bit in work if bench in ("loop", "dac")}
+    assert len(whole) == len(crossings.CASES) * 2 * 2
+    blocks = [(case, bench) for case, _, bench, _, _, range_bit in work if range_bit is None]
+    assert len(blocks) == len(crossings.TRANSISTOR_CASES) * len(crossings.BLOCKS)
