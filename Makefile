@@ -14,7 +14,7 @@ TEMP   ?= 125
 
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-DRAWN    := addleak_sense_diode addleak_reset_switch
+DRAWN    := addleak_sense_diode addleak_reset_switch addleak_dac
 LVS_NETLISTS := $(DRAWN:%=build/lvs/%.spice)
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -49,8 +49,12 @@ layout: $(LVS_NETLISTS) build/layout/magic.log
 
 build/layout/magic.log: layout/addleak_core.tcl
 	@mkdir -p build/layout
+	@rm -f build/layout/*.gds
 	$(MAGIC) layout/addleak_core.tcl >$@.tmp 2>&1 || { tail -20 $@.tmp; exit 1; }
-	@if grep -q '^magic drc:' $@.tmp; then grep -A3 '^magic drc:' $@.tmp; exit 1; fi
+	@if grep -q -e '^magic drc:' -e '^magic core:' -e '^Error' $@.tmp; then \
+	  grep -A3 -e '^magic drc:' -e '^magic core:' -e '^Error' $@.tmp; exit 1; fi
+	@for cell in $(if $(CORE_CELLS),$(CORE_CELLS:%=addleak_%),$(DRAWN)); do \
+	  test -s build/layout/$$cell.gds || { echo "magic wrote no $$cell.gds"; exit 1; }; done
 	@mv $@.tmp $@
 
 -include rtl/rules.mk

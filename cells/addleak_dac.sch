@@ -172,11 +172,11 @@ C {lab_pin.sym} 2120 1110 0 1 {name=l113 sig_type=std_logic lab=TOP_H}
 C {lab_pin.sym} 2120 1170 0 1 {name=l114 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 2080 1140 0 0 {name=l115 sig_type=std_logic lab=rst_dac}
 C {lab_pin.sym} 2120 1140 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {capa.sym} 0 1400 0 0 {name=cwire_top_l value=0.5f m=1 lvs_ignore=open}
+C {capa.sym} 0 1400 0 0 {name=cwire_top_l value=3.9f m=1 lvs_ignore=open}
 C {lab_pin.sym} 0 1370 0 1 {name=l117 sig_type=std_logic lab=TOP_L}
 C {lab_pin.sym} 0 1430 0 1 {name=l118 sig_type=std_logic lab=VSS}
 T {wire estimate, L unit beside its switches} 60 1440 0 0 0.2 0.2 {}
-C {capa.sym} 420 1400 0 0 {name=cwire_top_h value=5f m=1 lvs_ignore=open}
+C {capa.sym} 420 1400 0 0 {name=cwire_top_h value=15.6f m=1 lvs_ignore=open}
 C {lab_pin.sym} 420 1370 0 1 {name=l119 sig_type=std_logic lab=TOP_H}
 C {lab_pin.sym} 420 1430 0 1 {name=l120 sig_type=std_logic lab=VSS}
 T {wire estimate, top-plate route across 15 units} 480 1440 0 0 0.2 0.2 {}
