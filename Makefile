@@ -14,7 +14,7 @@ TEMP   ?= 125
 
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-DRAWN    := addleak_sense_diode addleak_reset_switch addleak_dac
+DRAWN    := addleak_sense_diode addleak_reset_switch addleak_dac addleak_comparator
 LVS_NETLISTS := $(DRAWN:%=build/lvs/%.spice)
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -93,6 +93,114 @@ proc fet {name kind x base w l gate} {
         [expr {$base + $w + ($p ? 1.31 : 1.26)}]]
 }
 
+proc dot {layer x y wx wy} {
+    rect $layer [expr {$x - $wx/2.0}] [expr {$y - $wy/2.0}] [expr {$x + $wx/2.0}] [expr {$y + $wy/2.0}]
+}
+
+proc hwire {layer y x0 x1 {width 0.26}} {
+    set left  [expr {min($x0, $x1) - $width/2.0}]
+    set right [expr {max($x0, $x1) + $width/2.0}]
+    rect $layer $left [expr {$y - $width/2.0}] $right [expr {$y + $width/2.0}]
+}
+
+proc vwire {layer x y0 y1 {width 0.26}} {
+    set bottom [expr {min($y0, $y1) - $width/2.0}]
+    set top    [expr {max($y0, $y1) + $width/2.0}]
+    rect $layer [expr {$x - $width/2.0}] $bottom [expr {$x + $width/2.0}] $top
+}
+
+# Metals are painted before the cut region, because Magic cuts the contact
+# inside the region and the kit asks for more enclosure along one axis
+proc via1 {x y} {
+    dot metal1 $x $y 0.26 0.32
+    dot metal2 $x $y 0.32 0.26
+    dot via1   $x $y 0.26 0.26
+}
+
+proc via2 {x y} {
+    dot metal2 $x $y 0.37 0.28
+    dot metal3 $x $y 0.33 0.33
+    dot via2   $x $y 0.28 0.28
+}
+
+proc via3 {x y} {
+    dot metal3 $x $y 0.38 0.32
+    dot metal4 $x $y 0.33 0.33
+    dot via3   $x $y 0.32 0.32
+}
+
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+# MOSFET with its gate contact on one side only: the other side of the
+# ring stays free for the body strap and for source stripes run out to a rail
+proc mos {name model x y w l gate {nf 1}} {
+    global dev
+    set nmos [string match *nfet* $model]
+    if {$gate eq "bottom"} {
+        device $model $name $x $y w $w l $l nf $nf topc 0
+        set stripe [expr {$nmos ? 0.785 : 0.835}]
+        set pad    [expr {$nmos ? 0.51 : 0.515}]
+    } else {
+        device $model $name $x $y w $w l $l nf $nf botc 0
+        set stripe 0.475
+        set pad    [expr {$w + ($nmos ? 0.75 : 0.795)}]
+    }
+    set pitch [expr {$l + 0.29}]
+    set dev($name,x)     $x
+    set dev($name,y)     $y
+    set dev($name,pitch) $pitch
+    set dev($name,width) [expr {1.14 + $nf*$pitch}]
+    set dev($name,top)   [expr {$y + $w + ($nmos ? 1.26 : 1.31)}]
+    set dev($name,s0)    [expr {$y + $stripe}]
+    set dev($name,s1)    [expr {$y + $stripe + $w}]
+    set dev($name,gate)  [expr {$y + $pad}]
+}
+
+proc sx {name k} {
+    global dev
+    expr {$dev($name,x) + 0.57 + $k*$dev($name,pitch)}
+}
+
+proc gx {name {k 0}} {
+    global dev
+    expr {$dev($name,x) + 0.57 + ($k + 0.5)*$dev($name,pitch)}
+}
+
+proc sy {name fraction} {
+    global dev
+    expr {$dev($name,s0) + $fraction*($dev($name,s1) - $dev($name,s0))}
+}
+
+# source stripe run out through the ring to a rail at y
+proc tie {name k y} {
+    global dev
+    set x [sx $name $k]
+    if {$y > $dev($name,s1)} {
+        rect metal1 [expr {$x - 0.115}] $dev($name,s0) [expr {$x + 0.115}] $y
+    } else {
+        rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $dev($name,s1)
+    }
+}
+
+# body strap along the top or bottom edge of a device's guard ring
+proc strap {name edge} {
+    global dev
+    set y [expr {$edge eq "top" ? $dev($name,top) : $dev($name,y)}]
+    set x0 [expr {$dev($name,x) + 0.3}]
+    set x1 [expr {$dev($name,x) + $dev($name,width) - 0.3}]
+    rect mcon $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+}
+
+# supply rail on metal 1, taken up to the metal 3 spines at both ends
+proc rail {y reach} {
+    rect metal1 [expr {-$reach - 0.25}] [expr {$y - 0.15}] [expr {$reach + 0.25}] [expr {$y + 0.15}]
+    stack -$reach $y
+    stack  $reach $y
+}
+
 proc finish {cell} {
     global out
     select top cell
@@ -435,9 +543,228 @@ proc draw_dac {} {
 }
 
 # ------------------------------------------------------------------------------
+# Comparator
+# ------------------------------------------------------------------------------
+# Rows from the bottom: tail, input quad, cross-coupled NMOS, PMOS with the
+# precharge switches, then the SR latch. Every row is mirrored about x = 0.
+# The kick filters sit outside the VDD and VSS spines, R beside its MIM cap.
+proc draw_comparator {} {
+    global dev
+    load addleak_comparator -force
+    set nlvt sky130_fd_pr__nfet_01v8_lvt
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
+
+    # tail
+    mos mt $nfet -0.79 0 2 0.15 bottom
+    strap mt top
+    tie   mt 0 3.26
+    vwire metal1 [gx mt] $dev(mt,gate) -0.8 0.23
+    via1  0 -0.8
+    hwire metal2 -0.8 -8.2 8.2
+    via2  -8.2 -0.8
+    via2   8.2 -0.8
+    via1  0.22 2.0
+    via2  0 2.0
+    hwire metal2 2.0 0 0.22
+    vwire metal3 0 2.0 7.085 0.3
+
+    # input quad, A B B A
+    set quad  {m1a m2a m2b m1b}
+    set first [lindex $quad 0]
+    set last  [lindex $quad end]
+    set x -6.46
+    foreach name $quad {
+        mos $name $nlvt $x 5.3 2 0.5 bottom 2
+        strap $name top
+        rect metal1 [expr {$x + 0.735}] 5.695 [expr {$x + 1.985}] 5.925
+        set x [expr {$x + 3.4}]
+    }
+    foreach name $quad {
+        via1 [sx $name 0] 7.085
+        via1 [sx $name 2] 7.085
+    }
+    hwire metal2 7.085 [sx $first 0] [sx $last 2]
+    via2 0 7.085
+
+    # drains and gates of the quad, each bus spans the whole row
+    foreach {name drain gate} {m1a 6.485 4.0  m1b 6.485 4.0  m2a 7.685 4.6  m2b 7.685 4.6} {
+        via1 [sx $name 1] $drain
+        vwire metal1 [sx $name 1] 5.81 $gate 0.23
+        via1 [sx $name 1] $gate
+    }
+    hwire metal2 6.485 [sx $first 1] [sx $last 1]
+
+    # DP passes 0.43 um from the gate bars and picks up about 0.2 fF more
+    # than DN, so DN runs on to the quad's outer edges to match it
+    hwire metal2 7.685 -6.2 6.2
+    hwire metal2 4.0 -21.0 [sx $last 1]
+    hwire metal2 4.6 [sx $first 1] 21.0
+
+    # cross-coupled NMOS, sources on DP and DN
+    mos m3 $nfet -4.53 10.6 2 0.5 bottom
+    mos m4 $nfet  2.6  10.6 2 0.5 bottom
+    strap m3 top
+    strap m4 top
+    foreach side {-1 1} name {m3 m4} gate {9.2 9.8} {
+        set outer [expr {$side * 3.96}]
+        set inner [expr {$side * 3.17}]
+        via2  $outer [expr {$side < 0 ? 6.485 : 7.685}]
+        stack $outer 12.0
+        stack $inner 12.6
+        vwire metal1 [gx $name] $dev($name,gate) $gate 0.23
+        via1  [gx $name] $gate
+    }
+    via2  -3.17 9.8
+    hwire metal2 9.8 -3.17 [gx m4]
+    via2  3.17 9.2
+    hwire metal2 9.2 [gx m3] 3.17
+
+    # PMOS row: precharge of DP, cross-coupled PMOS, precharge of OP
+    mos m9  $pfet -6.71 15.2 0.5 0.15 top
+    mos m5  $pfet -4.53 15.2 2   0.5  top
+    mos m7  $pfet -2.0  15.2 0.5 0.15 top
+    mos m8  $pfet  0.42 15.2 0.5 0.15 top
+    mos m6  $pfet  2.6  15.2 2   0.5  top
+    mos m10 $pfet  5.13 15.2 0.5 0.15 top
+    rect nwell -6.975 14.935 6.975 18.775
+    foreach {name source} {m9 0  m5 0  m7 1  m8 0  m6 1  m10 1} {
+        strap $name bottom
+        tie   $name $source 15.2
+    }
+    foreach side {-1 1} {
+        via2  [expr {$side * 3.96}] 15.925
+        via1  [expr {$side * 5.70}] 15.925
+        hwire metal2 15.925 [expr {$side * 3.96}] [expr {$side * 5.70}]
+        stack [expr {$side * 3.17}] 15.925
+        via1  [expr {$side * 1.43}] 15.925
+        hwire metal2 15.925 [expr {$side * 3.17}] [expr {$side * 1.43}]
+    }
+    vwire metal3 -3.96 6.485 15.925 0.3
+    vwire metal3  3.96 7.685 15.925 0.3
+
+    # clock to the four precharge gates, between the OP and ON tracks
+    foreach name {m9 m7 m8 m10} {
+        vwire metal1 [gx $name] $dev($name,gate) 19.9 0.23
+        via1  [gx $name] 19.9
+    }
+    hwire metal2 19.9 -8.2 8.2
+    foreach side {-1 1} {
+        via2  [expr {$side * 8.2}] 19.9
+        vwire metal3 [expr {$side * 8.2}] -0.8 19.9 0.3
+    }
+
+    # OP and ON to the gates of the other side
+    vwire metal1 [gx m5] $dev(m5,gate) 19.3 0.23
+    via1  [gx m5] 19.3
+    via2  3.17 19.3
+    hwire metal2 19.3 [gx m5] 3.17
+    vwire metal1 [gx m6] $dev(m6,gate) 20.5 0.23
+    via1  [gx m6] 20.5
+    via2  -3.17 20.5
+    hwire metal2 20.5 -3.17 [gx m6]
+    vwire metal3 -3.17 9.8 24.3 0.3
+    vwire metal3  3.17 9.2 24.3 0.3
+
+    # SR latch: inverter, NOR of OPB and COMPB, NOR of ONB and COMP, inverter
+    foreach nmos {m12 m17 m18 m22 m21 m14} pmos {m11 m15 m16 m20 m19 m13} \
+            nwidth {0.42 1 1 1 1 0.42} pwidth {0.5 2 2 2 2 0.5} \
+            x {-7.64 -5.06 -2.48 0.9 3.48 6.06} {
+        mos $nmos $nfet $x 21.4 $nwidth 0.15 top
+        mos $pmos $pfet $x [expr {28.81 - $pwidth - 1.31}] $pwidth 0.15 bottom
+        strap $nmos bottom
+        strap $pmos top
+        rect metal1 [expr {[gx $nmos] - 0.145}] $dev($nmos,gate) [expr {[gx $nmos] + 0.145}] $dev($pmos,gate)
+    }
+    rect nwell -7.905 25.235 7.905 29.075
+    foreach {name source} {m12 0  m17 0  m18 1  m22 0  m21 1  m14 1} {
+        tie $name $source 21.4
+    }
+    foreach {name source} {m11 0  m15 0  m19 1  m13 1} {
+        tie $name $source 28.81
+    }
+
+    # OPB and ONB, inverter drains to the NOR gates
+    foreach nmos {m12 m14} pmos {m11 m13} k {1 0} gate {m17 m21} {
+        set x [sx $nmos $k]
+        stack $x [sy $nmos 0.5]
+        stack $x [sy $pmos 0.5]
+        vwire metal3 $x [sy $nmos 0.5] [sy $pmos 0.5] 0.3
+        via2  $x 24.9
+        hwire metal2 24.9 $x [gx $gate]
+        via1  [gx $gate] 24.9
+    }
+
+    # COMP and COMPB, NMOS drains joined in the row, PMOS drain above
+    foreach left {m17 m22} right {m18 m21} pmos {m16 m20} k {0 1} gate {m22 m18} track {24.3 24.9} {
+        set x [sx $pmos $k]
+        via1  [sx $left 1]  22.4
+        via1  [sx $right 0] 22.4
+        hwire metal2 22.4 [sx $left 1] [sx $right 0]
+        stack $x 22.4
+        stack $x 26.8
+        vwire metal3 $x 22.4 26.8 0.3
+        via2  $x $track
+        hwire metal2 $track $x [gx $gate]
+        via1  [gx $gate] $track
+    }
+
+    # series PMOS nodes S1 and S2
+    foreach left {m15 m20} right {m16 m19} lk {1 0} rk {1 0} {
+        via1  [sx $left $lk] 27.9
+        via1  [sx $right $rk] 27.9
+        hwire metal2 27.9 [sx $left $lk] [sx $right $rk]
+    }
+
+    # OP and ON into the inverters
+    foreach trunk {-3.17 3.17} name {m12 m14} {
+        via2  $trunk 24.3
+        hwire metal2 24.3 $trunk [gx $name]
+        via1  [gx $name] 24.3
+    }
+
+    # kick filters
+    foreach side {-1 1} r {r1 r2} c {c1 c2} bus {4.0 4.6} {
+        set rx [expr {$side > 0 ? 10.52 : -12.0}]
+        set cx [expr {$side > 0 ? 12.4 : -29.26}]
+        device sky130_fd_pr__res_high_po_0p35 $r $rx 2.7 l 21
+        device sky130_fd_pr__cap_mim_m3_1 $c $cx 6.2 w 15 l 15
+        set centre [expr {$rx + 0.74}]
+        via1 $centre $bus
+        set edge [expr {$side > 0 ? $rx : $rx + 1.48}]
+        rect mcon [expr {$edge - 0.085}] 12.35 [expr {$edge + 0.085}] 12.65
+        hwire metal1 12.5 $edge [expr {$side * 9.8}] 0.4
+        stack [expr {$side * 9.8}] 12.5
+        set plate [expr {$side * 21.0}]
+        dot  metal3 $plate $bus 0.6 0.5
+        via2 $plate $bus
+        via3 $plate $bus
+        rect metal4 [expr {$plate - 0.5}] [expr {$bus - 0.165}] [expr {$plate + 0.5}] 7.0
+        set inner [expr {$side > 0 ? 12.4 : -12.4}]
+        rect metal3 [expr {min($inner, $side * 9.8)}] 12.0 [expr {max($inner, $side * 9.8)}] 13.0
+    }
+
+    # supplies
+    foreach y {3.26 8.56 13.86 21.4} { rail $y 9.8 }
+    foreach y {15.2 28.81} { rail $y 9.0 }
+    foreach side {-1 1} {
+        vwire metal3 [expr {$side * 9.8}] 3.26 21.4 0.3
+        vwire metal3 [expr {$side * 9.0}] 15.2 28.81 0.3
+    }
+
+    pin INP  metal1 -11.385 26.5 -11.135 28.2 1
+    pin INN  metal1  11.135 26.5  11.385 28.2 2
+    pin CLK  metal3 -8.35 -0.8 -8.05 0.5 3
+    pin COMP metal3 [expr {[sx m16 0] - 0.15}] 23.0 [expr {[sx m16 0] + 0.15}] 23.8 4
+    pin VDD  metal3 -9.15 26.0 -8.85 28.0 5
+    pin VSS  metal3 -9.95 16.0 -9.65 20.0 6
+    finish addleak_comparator
+}
+
+# ------------------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------------------
-set cells {sense_diode reset_switch dac}
+set cells {sense_diode reset_switch dac comparator}
 if {[info exists ::env(CORE_CELLS)]} {
     set cells $::env(CORE_CELLS)
 }
