@@ -34,7 +34,7 @@ cwire_vbuf vbuf 0 20f
 cwire_comp comp_out 0 10f
 
 * charge into the node through the DAC's own pin, dummies included,
-* integrated by the simulator itself: 1 V is 1 pF x 1 V
+* integrated by the simulator itself: 1 V on qacc is 1 pC
 vqmeas  dac_out node 0
 fq      0 qacc vqmeas 1
 cq      qacc 0 1p

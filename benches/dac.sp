@@ -15,24 +15,27 @@ meas tran vri_level avg v(vri) from=6u to=206u
 let half = vri_level / 2
 
 * ------------------------------------------------------------------------------
-* Charge into the node per pulse, cycles 0 to 99
+* Charge into the node per pulse over the pattern's cycles
 * ------------------------------------------------------------------------------
-meas tran qstart find v(qacc) at=6u
-meas tran qend find v(qacc) at=206u
 meas tran range_avg avg v(range_q) from=6u to=206u
-let pulses = 37
+let pulses = pulses_l
+let cycles = cycles_l
 if range_avg > 0.9
-  let pulses = 57
+  let pulses = pulses_h
+  let cycles = cycles_h
 end
+let t_end = 6u + cycles * 2u
+meas tran qstart find v(qacc) at=6u
+meas tran qend find v(qacc) at=$&t_end
 let q_fc = (qend - qstart) * 1e-12 / pulses * 1e15
 echo "q_fc = $&q_fc"
 
 * the pattern must match the leakage, or the node walks away from V_REF;
 * V_REF is read at a CLK rise, clear of the resets' kicks
 meas tran node_start find v(node) at=6u
-meas tran node_end find v(node) at=206u
-meas tran node_avg avg v(node) from=6u to=206u
-meas tran vref_settled find v(vref) at=206u
+meas tran node_end find v(node) at=$&t_end
+meas tran node_avg avg v(node) from=6u to=$&t_end
+meas tran vref_settled find v(vref) at=$&t_end
 let node_drift_mv = (node_end - node_start) * 1e3
 let node_offset_mv = (node_avg - vref_settled) * 1e3
 echo "node_drift_mv = $&node_drift_mv"
@@ -43,7 +46,7 @@ echo "node_offset_mv = $&node_offset_mv"
 * ------------------------------------------------------------------------------
 let swing = 10
 let cycle = 0
-while cycle < 100
+while cycle < cycles
   let t_from = 5.95u + 2u * cycle
   let t_open = -1
   meas tran t_open when v(xdac.pre)=$&half td=$&t_from fall=1

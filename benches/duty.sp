@@ -57,18 +57,23 @@ foreach duty 49 50 51
   let range_avg  = -1e30
   let node_start = -1e30
   let node_end   = -1e30
-  meas tran qstart find v(qacc) at=6u
-  meas tran qend find v(qacc) at=206u
   meas tran range_avg avg v(range_q) from=6u to=206u
+  let cycles = cycles_l
+  if range_avg > 0.9
+    let cycles = cycles_h
+  end
+  let t_end = 6u + cycles * 2u
+  meas tran qstart find v(qacc) at=6u
+  meas tran qend find v(qacc) at=$&t_end
   meas tran node_start find v(node) at=6u
-  meas tran node_end find v(node) at=206u
+  meas tran node_end find v(node) at=$&t_end
 
   if qstart < -1e29 | qend < -1e29 | range_avg < -1e29
     echo "error: no packet in the $duty percent run"
   else
-    let pulses = 37
+    let pulses = pulses_l
     if range_avg > 0.9
-      let pulses = 57
+      let pulses = pulses_h
     end
     let q_fc = (qend - qstart) * 1e-12 / pulses * 1e15
     echo "q_$duty$fc = $&q_fc"

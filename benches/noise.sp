@@ -51,8 +51,8 @@ xshare      node vtap vref high high high high vri vdd 0 addleak_dac
 vnode       node 0 {vri*11/30}
 
 .control
-let q_l    = 6.052e-15
-let q_h    = 71.66e-15
+let q_l    = 8.149e-15
+let q_h    = 78.65e-15
 let swing  = 0.64
 let f_clk  = 500e3
 let window = 1e-3

@@ -4,13 +4,13 @@
 
 # Q_NOM is the mean charge into the node per pulse, through the DAC's node
 # pin, in the dac bench at the typical corner (range L at 85 C, range H at
-# 125 C), schematic netlists. It is a design constant and is never refit for
-# a corner or a sample. The share opens 190 to 315 ns and closes 335 to
-# 545 ns after CLK rises over the corners, so the node is sampled at 50 ns
-# and at 950 ns.
+# 125 C), with the DAC, comparator, reset switch and sense diode simulated
+# from their extracted netlists (extracted). The schematic's wire loads equal
+# the extracted ones, so the same figure serves a schematic run. It is a
+# design constant and is never refit for a corner or a sample.
 Q_NOM_FC = {
-    0: 6.052,     # range L
-    1: 71.66,     # range H
+    0: 8.149,     # range L
+    1: 78.65,     # range H
 }
 
 F_CLK_HZ     = 500e3
