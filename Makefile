@@ -18,7 +18,7 @@ DRAWN    := addleak_sense_diode addleak_reset_switch addleak_dac addleak_compara
 LVS_NETLISTS := $(DRAWN:%=build/lvs/%.spice)
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout logic-build sim psr mc duty code-window crossings core model logic flow test clean
+.PHONY: all netlists layout pictures logic-build sim psr mc duty code-window crossings core model logic flow test clean
 
 all: netlists layout logic-build
 
@@ -56,6 +56,10 @@ build/layout/magic.log: layout/addleak_core.tcl
 	@for cell in $(if $(CORE_CELLS),$(CORE_CELLS:%=addleak_%),$(DRAWN)); do \
 	  test -s build/layout/$$cell.gds || { echo "magic wrote no $$cell.gds"; exit 1; }; done
 	@mv $@.tmp $@
+
+# pictures of the drawn cells, committed under doc
+pictures: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(DRAWN)
 
 -include rtl/rules.mk
 
