@@ -114,8 +114,18 @@ code-window: all
 crossings: all
 	$(PYTHON) scripts/crossings.py
 
-core:
-	@echo "make core: the drawn core (Magic layout, DRC, LVS, extracted rerun) is not built yet"; exit 1
+# Magic layout of the drawn core, signoff's DRC, LVS and extraction on each
+# drawn leaf, then the loop on the extracted core in both ranges at typical
+core: all
+	@mkdir -p build/core
+	@status=0; for cell in $(DRAWN); do \
+	  signoff run signoff/$$cell.toml -j 2 >build/core/$$cell.log 2>&1; \
+	  echo "$$cell: $$(tail -1 build/core/$$cell.log)"; \
+	  tail -1 build/core/$$cell.log | grep -q '^SIGNOFF PASS' || status=1; \
+	done; exit $$status
+	signoff extract $(CONFIG) $(DRAWN)
+	$(SIGNOFF_SIM) loop --corner typical --at temp=85 --at range=0 --samples 0 --out build/core/loop_l | grep -v '^row '
+	$(SIGNOFF_SIM) loop --corner typical --at temp=125 --at range=1 --samples 0 --out build/core/loop_h | grep -v '^row '
 
 model:
 	@echo "make model: the real-number model is not built yet"; exit 1
