@@ -110,7 +110,7 @@ code-window: all
 	  --samples 0 -j 2 --out build/sim/code_window | grep -v '^row '
 
 # each block bench at the crossings of the corners, and the loop and dac on
-# the crossed passive sections, outside CI; two runs at a time, about 45 minutes
+# the crossed passive sections, outside CI; four runs at a time, about 25 minutes
 crossings: all
 	$(PYTHON) scripts/crossings.py
 

@@ -48,7 +48,7 @@ BLOCKS = [
 # the loop and the dac run at each range's upper temperature in every case
 RANGES  = {"L": (0, 85), "H": (1, 125)}
 WHOLE   = {"dac": ("q_fc", "swing_v"), "loop": ("count", "error_pct", "estimate_na")}
-WORKERS = 2
+WORKERS = 4
 MINUTES = 30
 REPORT  = os.path.join(ROOT, "doc", "crossings.rst")
 
