@@ -132,7 +132,7 @@ C {lab_pin.sym} 1700 850 0 1 {name=l85 sig_type=std_logic lab=VPRE}
 C {lab_pin.sym} 1700 910 0 1 {name=l86 sig_type=std_logic lab=TOP_H}
 C {lab_pin.sym} 1660 880 0 0 {name=l87 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 1700 880 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {wider for the 104 fF group} 1740 920 0 0 0.2 0.2 {}
+T {wider for the 116 fF group} 1740 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 880 0 0 {name=MPPH L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 850 0 1 {name=l89 sig_type=std_logic lab=VPRE}
 C {lab_pin.sym} 2120 910 0 1 {name=l90 sig_type=std_logic lab=TOP_H}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 860 1110 0 1 {name=l101 sig_type=std_logic lab=TOP_H}
 C {lab_pin.sym} 860 1170 0 1 {name=l102 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} 820 1140 0 0 {name=l103 sig_type=std_logic lab=sh_h_drv}
 C {lab_pin.sym} 860 1140 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {settles 104 fF in a few ns} 900 1180 0 0 0.2 0.2 {}
+T {settles 116 fF in a few ns} 900 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1140 0 0 {name=MDH L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 1110 0 1 {name=l105 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} 1280 1170 0 1 {name=l106 sig_type=std_logic lab=NODE}
@@ -175,8 +175,8 @@ C {lab_pin.sym} 2120 1140 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {capa.sym} 0 1400 0 0 {name=cwire_top_l value=3.9f m=1 lvs_ignore=open}
 C {lab_pin.sym} 0 1370 0 1 {name=l117 sig_type=std_logic lab=TOP_L}
 C {lab_pin.sym} 0 1430 0 1 {name=l118 sig_type=std_logic lab=VSS}
-T {wire estimate, L unit beside its switches} 60 1440 0 0 0.2 0.2 {}
+T {extracted top-plate wire less its coupling to NODE, L unit beside its switches} 60 1440 0 0 0.2 0.2 {}
 C {capa.sym} 420 1400 0 0 {name=cwire_top_h value=15.6f m=1 lvs_ignore=open}
 C {lab_pin.sym} 420 1370 0 1 {name=l119 sig_type=std_logic lab=TOP_H}
 C {lab_pin.sym} 420 1430 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {wire estimate, top-plate route across 15 units} 480 1440 0 0 0.2 0.2 {}
+T {extracted top-plate wire less its coupling to NODE, route across 15 units} 480 1440 0 0 0.2 0.2 {}

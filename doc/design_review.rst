@@ -26,10 +26,10 @@ signoff/pending.
      - the groups charge with a bank of 316 DAC units through R_BANK
        (res_high_po, 0.35 um by 360 um) for exactly the CLK low phase, from
        V_REF toward V_PRE, so R and C cancel in the packet (Section 3)
-     - dac bench q_fc at every corner; rows estimate_L and estimate_H, now
-       +1.6% and +5.4% in range L and -0.6% and +6.2% in range H at slow and
-       fast (schematic, sign-off run of commit d27ca95, first attempt of the
-       corner work); the crossed sections by make crossings
+     - dac bench q_fc at every corner; rows estimate_L and estimate_H, met
+       on the first attempt (doc/corner_attempts.rst), +4.0% and -1.9% in
+       range L and +0.4% and +3.3% in range H at slow and fast with the
+       drawn core extracted; the crossed sections by make crossings
    * - R2
      - the loop settles at V_REF plus the offset, so a window opened at
        release carries the offset as charge (0.75% per mV in range L)
@@ -59,9 +59,14 @@ signoff/pending.
    * - R5
      - an inner range L unit adds 0.5 to 1.1 fF of top-plate wire
      - medium
-     - the L unit goes at the array edge beside its switches, and Q_NOM is
-       taken again from the extracted DAC
-     - not built yet (drawn core, listed in signoff/pending)
+     - the L unit sits at the array edge beside its switches, and Q_NOM is
+       taken again from the extracted DAC; the schematic's wire loads equal
+       the extracted ones (3.9 fF and 15.6 fF), so one Q_NOM serves both
+       within 0.4%
+     - row dac_l_extra of the DAC's own configuration (4.36 fF at typical
+       against 4.8 fF); planted layout fault
+       tests/faults/dac-l-unit-at-centre.patch, which adds 0.8 fF and fails
+       it; dac bench on the schematic and on the extracted netlist
    * - R6
      - a standard PMOS reset switch is below threshold at ss, 1.62 V
      - medium
@@ -93,10 +98,12 @@ signoff/pending.
    * - R10
      - a sampler placed 50 ns after CLK could catch a slow decision
      - low
-     - CLK_S about 174 ns after CLK (137 to 218 ns over the corners, listed
-       as unmet against 150 to 200 ns), and a comparator that resolves 10 uV
-       in 9.2 ns at slow with 0.55 V of common mode
-     - comparator bench, row comparator_decision
+     - CLK_S 158 to 189 ns after CLK over the corners, from an RC delay
+       read by an inverter that trips at VDD less the PMOS threshold, and a
+       comparator that resolves 10 uV in 9.2 ns at slow with 0.55 V of
+       common mode
+     - comparator bench, row comparator_decision; phases bench, row
+       phases_clk_s_delay
    * - R11
      - Verilator reorders the logic's ports for d_cosim
      - low
@@ -144,8 +151,11 @@ they held for the plan.
    * - S4
      - no run judged the estimate on the extracted core
      - medium
-     - a configuration of kind analog comes with the drawn core
-     - not built yet, listed in signoff/pending
+     - the diode, reset switch, DAC and comparator are drawn by
+       layout/addleak_core.tcl; each has a configuration of kind analog
+       (DRC, LVS, extraction and one row), and the models configuration
+       simulates their extracted netlists in every bench
+     - make core; estimate rows on the extracted core in the sign-off run
    * - S5
      - after a RANGE change, VALID stays high on a code of the old range
      - medium
@@ -155,10 +165,11 @@ they held for the plan.
    * - S6
      - whole pulse counts can hide a supply shift of 2.9% as 1.9%
      - medium
-     - the supply bench corrects each count by the node's change over the
-       window divided by the measured step per pulse
-     - supply bench (shift_pct and raw_shift_pct);
-       tests/unit/test_loop_count.py
+     - the supply bench judges the node-corrected density, the count less
+       the node's change over a fixed window from cycle 20 divided by the
+       measured step per pulse, which also resolves a cold run with no pulse
+     - supply bench (shift_pct), rows supply_shift_L, supply_shift_H and
+       supply_shift_L_cold; tests/unit/test_loop_count.py
 
 3 Review of the timed-charge revision
 -------------------------------------
@@ -202,20 +213,111 @@ table below gives its findings and the parts that now cover them.
      - a dac bench pattern off the loop's density reads Q_NOM several
        percent off
      - high
-     - first-order patterns of 37 and 57 pulses in 100 cycles from reset
+     - first-order patterns generated from Q_NOM by scripts/dac_pattern.py,
+       each over the 90 to 100 cycles whose whole pulse count best fits the
+       density (27 in 97 in range L, 50 in 96 in range H)
      - rows dac_node_drift_L and dac_node_drift_H (within 5 mV at typical,
-       -1.1 and -3.8 mV); estimate_H_typical
+       0.0 and 0.6 mV on the extracted DAC); estimate_H_typical
    * - V4
      - a separate reset tap breaks VRI's current budget
      - medium
      - the bank resets into the V_REF net after CLK_S; the ladder units are
        3.2 kOhm and V_REF keeps 0.5 pF so that it recovers within the high
        phase
-     - loop bench vri_ua (13.5 to 17.8 uA over the corners); row
+     - loop bench vri_ua and power_H, which counts the draw from VRI; row
        phases_vref_pattern, V_REF at the decision after a share against
-       after none (0.5 uV at most)
+       after none (0.5 uV at most); the kick itself reaches the node and
+       V_REF at the decision, see K1
    * - V5
      - the packet follows the clock's duty and frequency
      - medium
      - the datasheet states the clock limits
      - make duty, outside CI (benches/duty.sp)
+
+4 Repairs from the review of the first cut
+------------------------------------------
+
+The review of the first built cut found the cases below. Each is entered
+with the repair made and the part that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - the comparator's kick and the bank's reset (about 1.3 pC after
+       CLK_S) land on V_REF; the reset switch couples the step into the
+       node, and the timed charge still loads the ladder at the decision
+     - medium
+     - none yet: the node leaves its droop line by 0.9 to 1.3 mV and V_REF
+       moves 240 to 264 uV over the last 200 ns before the decision; the
+       cause and the candidate fixes are in
+       doc/failures/loop-reference-kick.rst
+     - rows loop_node_edge_L, loop_node_edge_H, loop_vref_rise_L and
+       loop_vref_rise_H at every corner, unmet and listed in
+       signoff/pending
+   * - K2
+     - the dac and supply rows did not reach both ends of the temperature
+       range
+     - medium
+     - the dac rows run at 40 C and 125 C in both ranges; the supply bench
+       has a range L row at 40 C on the node-corrected density, which
+       resolves the droop when 200 cycles hold no pulse
+     - rows dac_swing_L, dac_swing_H and supply_shift_L_cold
+   * - K3
+     - a supply shift that whole counts over 200 cycles cannot resolve
+     - medium
+     - the supply rows judge the node-corrected density; make code-window
+       compares the decimator's CODE over a whole range H window at fast,
+       125 C, at 1.62 V and 1.98 V
+     - supply bench; make code-window, recorded in the README
+   * - K4
+     - after a range change the new window opened at once, with up to 13
+       range L packets of range H charge on the node
+     - medium
+     - the decimator opens the first window of a new range by the same
+       first-pulse rule as after reset
+     - Verilator cases range_in_window and range_back_to_low
+   * - K5
+     - power_H counted VDD alone
+     - low
+     - power_uw adds the draw from VRI at the IP's pin; only the
+       reference's own source resistance is left out
+     - row power_H
+   * - K6
+     - CLK_S moved 137 to 218 ns over the corners
+     - medium
+     - the detecting inverter trips at VDD less the PMOS threshold, which
+       offsets the slower R and C at slow
+     - row phases_clk_s_delay, 158 to 189 ns;
+       doc/failures/phase-gen-clk-s-spread.rst
+   * - K7
+     - make sim ran 17 simulations on 8 cores and printed rows judged at
+       another point
+     - low
+     - make sim runs one case with no mismatch samples and prints the count,
+       the estimate and the diode's leakage
+     - tests/unit/test_make_sim_args.py; README, section on use
+   * - K8
+     - wrong labels in the DAC schematic and the charge meter
+     - low
+     - the labels were corrected
+     - cells/addleak_dac.sch, benches/charge_fixture.spice
+   * - K9
+     - leaf cell names could clash in a chip's GDS
+     - low
+     - every leaf cell carries the prefix addleak\_
+     - cells/, signoff/addleak.toml
+   * - K10
+     - the buffer's NMOS input pair left its tail at 0.11 V, in triode, at
+       ss, 1.62 V and 40 C with 0.55 V of common mode
+     - medium
+     - a pfet_01v8_lvt input pair with a PMOS tail, which sits at 1.06 V
+       there
+     - rows buffer_psrr_dc, buffer_psrr_100k and buffer_phase_margin at
+       every corner; doc/failures/buffer-input-common-mode.rst
