@@ -22,7 +22,7 @@ xphase  clk rst_n range_q recharge clk_s chg_b sh_l sh_h rst_bank_b rst_dac_b rs
 xbank   vtap vpre vref chg_b rst_bank_b vri vdd 0 addleak_bank
 xdac    dac_out vpre vref chg_b sh_l sh_h rst_dac_b vri vdd 0 addleak_dac
 xdiode  node 0 addleak_sense_diode
-xreset  node vref rst_b vdd addleak_reset_switch
+xreset  node vref rst_b vdd 0 addleak_reset_switch
 cwire_node node 0 20f
 
 * next stages: the buffer on the node and the clocked comparator, whose

@@ -26,7 +26,7 @@ xphase  clk rst_n range_q recharge clk_s chg_b sh_l sh_h rst_bank_b rst_dac_b rs
 xbank   vtap vpre vref chg_b rst_bank_b vri vdd 0 addleak_bank
 xdac    node vpre vref chg_b sh_l sh_h rst_dac_b vri vdd 0 addleak_dac
 xdiode  node 0 addleak_sense_diode
-xreset  node vref rst_b vdd addleak_reset_switch
+xreset  node vref rst_b vdd 0 addleak_reset_switch
 cwire_node node 0 20f
 .ic v(node)=0
 
@@ -37,7 +37,7 @@ vquiet  quiet 0 {vri*11/30}
 vhigh   off_src 0 {vdd}
 roff    off_src off_gate 1k
 vleak   quiet held 0.03
-xoff    held quiet off_gate vdd addleak_reset_switch
+xoff    held quiet off_gate vdd 0 addleak_reset_switch
 
 .tran 10n 40u
 .save v(node) v(vref) i(vleak)

@@ -12,7 +12,7 @@ vgate rst_b 0 dc {vdd}
 * node held 30 mV under V_REF through a 0 V meter
 vnode node_src 0 dc {vref - 0.03}
 vmet  node node_src 0
-xdut  node vref rst_b vdd addleak_reset_switch
+xdut  node vref rst_b vdd 0 addleak_reset_switch
 
 .control
 op

@@ -7,7 +7,7 @@
 * integration node; the DAC and bank switch drivers run from VRI, so no
 * gate swing on the packet's switches follows VDD
 xdiode     NODE VSS                                        addleak_sense_diode
-xreset     NODE VREF RST_B VDD                             addleak_reset_switch
+xreset     NODE VREF RST_B VDD VSS                         addleak_reset_switch
 xdac       NODE VPRE VREF CHG_B SH_L SH_H RST_DAC_B VRI VDD VSS addleak_dac
 cwire_node NODE VSS 20f
 

@@ -54,8 +54,8 @@ The operating point is listed in the table below.
 | Ladder | 30 res_high_po units of 3.2 kOhm, 15.6 uA from VRI |
 | Bank | 316 cap_mim_m3_1 units of 1.65 um, about 2 pF |
 | R_BANK | res_high_po, 0.35 um by 360 um, T/(R C) about 1.3 at typical |
-| DAC | 1 unit (range L) or 16 units (range H) of the same geometry |
-| Q_NOM | 6.052 fC (range L), 71.66 fC (range H) |
+| DAC | 1 unit (range L) or 16 units (range H) of the same geometry, drawn |
+| Q_NOM | 8.149 fC (range L), 78.65 fC (range H), extracted |
 | f_CLK | 500 kHz |
 
 The DAC's and the bank's switch drivers run from VRI, so that no gate swing
@@ -63,97 +63,65 @@ on the packet's switches follows VDD.
 
 Q_NOM is the mean charge into the node per pulse, through the DAC's own node
 pin, in the dac bench at the typical corner (range L at 85 C, range H at
-125 C), from the schematic netlists. It is never refit for a corner or a
-sample.
+125 C), with the drawn cells simulated from their extracted netlists. It is
+never refit for a corner or a sample. The schematic's top-plate wire loads
+equal the extracted ones, and the schematic gives 8.140 fC and 78.95 fC in
+the same bench (signoff sim dac --schematic -D drawn=cells, commit 88de727).
 
-## 2 Results
+## 2 Drawn core
 
-The table below gives every locked row, from the whole sign-off run that
-`.ci/run` made on a clean clone of commit d27ca95 on 2026-12-21 (eight cores,
-1788 s while make crossings and make duty shared the cores). Every figure is from the schematic netlists with estimated wire
-loads. No block is drawn yet, so no figure is extracted, and the real-number
-model is not built yet, so no figure is from a model. Each cell gives the
-worst value over the corners named.
+The sense diode, the reset switch, the DAC and the comparator are drawn by
+one Magic script, layout/addleak_core.tcl, with the kit's own device
+generators and hand-placed wiring. `make core` draws them, runs signoff's
+DRC, LVS and extraction on each through its own configuration of kind
+analog, and runs the loop on the extracted core. The models configuration,
+signoff/addleak.toml, simulates the extracted netlists of these four cells
+in every bench, and the schematics of the others. The cells are listed in
+the table below, with areas from signoff's LVS.
 
-| Row | Limit | Typical | Worst over corners | Source |
-|---|---|---|---|---|
-| estimate_L_typical, range L at 85 C | within 5% | +0.39% | | schematic |
-| estimate_H_typical, range H at 125 C | within 5% | +0.88% | | schematic |
-| estimate_L, every corner | within 10% | +0.39% | +1.64% slow, +5.35% fast | schematic |
-| estimate_H, every corner | within 10% | +0.88% | -0.64% slow, +6.23% fast | schematic |
-| supply_shift_L, 1.62 to 1.98 V | within 2% | +0.16% | +0.18% slow | schematic |
-| supply_shift_H, 1.62 to 1.98 V | within 2% | +0.14% | +0.18% slow | schematic |
-| buffer_psrr_dc | at least 50 dB | 86.7 dB | 83.3 dB fast | schematic |
-| buffer_psrr_100k | at least 20 dB | 35.0 dB | 32.8 dB slow | schematic |
-| buffer_phase_margin, comparator and wire load | at least 55 deg | 69.0 deg | 65.8 deg fast | schematic |
-| bias_startup, within 1% after the ramp | at most 20 us | 0.24 us | 0.34 us slow | schematic |
-| mismatch_L, sigma of 16 samples | at most 4% | 0.70% | | schematic |
-| mismatch_H, sigma of 16 samples | at most 4% | 0.75% | | schematic |
-| power_H, bench reference excluded | at most 110 uW | 38.9 uW | | schematic |
-| model_count_L and model_count_H | within 3% | not built | | |
-| logic_bench_failures, logic_bench_checks | 0, at least 1 | 0 of 7293502 | | Verilator |
-| logic_reset_unknowns | 0 | 0 | | Icarus |
-| flow rows (routing, slack, derate) | | not built | | |
-| resolution_1ms (stretch), estimate from .noise | none | 4.8 mK | 27.8 mK slow (40 C) | schematic |
-| estimate_L_tight and estimate_H_tight (stretch) | within 5% | +0.39%, +0.88% | +5.35%, +6.23% fast | schematic |
-| estimate_L_cold, range L at 40 C (stretch) | within 10% | no window | no window at slow, one pulse in 6 cycles at fast | schematic |
+| Cell | Content | Size |
+|---|---|---|
+| addleak_sense_diode | 50 um square N+ in P-well with the generator's P+ guard ring on VSS | 2644 um2 |
+| addleak_reset_switch | pfet_01v8_lvt, four 5 um fingers, n-well ring on VREF | 37 um2 |
+| addleak_dac | 4 by 4 units of 1.65 um inside a ring of 20 dummies, range L unit at the edge beside its switches, switch row and VDRV drivers | 723 um2 |
+| addleak_comparator | StrongARM with an A B B A input quad, mirrored rows, SR latch, kick filters at the sides | 1765 um2 |
 
-At 40 C the diode leaks about 20 pA, so the node droops 15 uV a cycle. The
-node leaves reset at the V_REF level of the CLK fall, about 1 mV above the
-level that the comparator sees at the next decision while the bank charges
-from the ladder, so no window opens within 200 cycles at typical and slow.
-The 4096-cycle window of the decimator is what resolves the cold end.
+Each drawn cell has a picture under doc (addleak_sense_diode.png,
+addleak_reset_switch.png, addleak_dac.png and addleak_comparator.png, made
+by `make pictures`).
 
-The project's own rows, from the design review, are listed in the next table.
+## 3 Results
 
-| Row | Limit | Worst over corners | Source |
-|---|---|---|---|
-| dac_swing_L and dac_swing_H, lowest top plate as the precharge opens, less V_REF | at least 0.5 V | 0.537 V (L) and 0.529 V (H), slow | schematic |
-| dac_node_drift_L and dac_node_drift_H, typical | within 5 mV | -1.0 mV and -3.8 mV | schematic |
-| phases_stale_share, beyond the idle cycle's leakage | at most 0.5% of a packet | 0.0016% fast | schematic |
-| phases_clk_s_delay | 150 to 200 ns | 174 ns typical, 137 ns fast, 218 ns slow (unmet) | schematic |
-| phases_share_after_sample | at least 50 ns | 60 ns fast | schematic |
-| phases_share_before_fall | at least 100 ns | 458 ns slow | schematic |
-| phases_share_before_reset and phases_reset_before_charge | at least 10 ns | 11.4 ns and 15.8 ns, fast | schematic |
-| phases_level_spread, bank and top plates at each charge start | at most 1 mV | 0.37 mV slow | schematic |
-| phases_reset_residual | at most 1 mV | 0.03 mV slow | schematic |
-| phases_vref_settle, V_REF's change in the last 100 ns of the reset | at most 1 mV | 0.96 mV slow | schematic |
-| phases_vref_pattern, V_REF after a share against after none | within 100 uV | 0.5 uV slow | schematic |
-| restore_cycles, from 0 V to within 0.1 mV at each CLK rise | at most 5 cycles | 1 cycle, every corner | schematic |
-| restore_leakage, node 30 mV below V_REF | at most 2 pA | 1.01 pA at 125 C | schematic |
-| comparator_supply_shift, node-referred | within 1 mV | +0.12 mV fast | schematic |
-| comparator_decision, 10 uV overdrive | at most 100 ns | 9.2 ns slow | schematic |
-| decimator_agreement_L and _H | 0 pulses | 0 | schematic |
-| cosim_pins, CODE and VALID on the SPICE pins | 0 mismatches | 0 | d_cosim |
+<!-- results: generated by scripts/results_table.py from a sign-off run; do not edit by hand -->
 
-The bench reference draws 13.5 to 17.8 uA from VRI over the corners (loop
-bench, vri_ua), bank included. Three planted faults are caught: a share
-opened before CLK_S has sampled, a timed charge without its delay pair, and
-a RANGE change applied inside a window.
+<!-- results end -->
 
-The estimates at slow and fast stay inside 10% because the packet's move
-with the MIM corner is cancelled by the timed charge. The kit's crossed
-passive sections, res high with cap low and the reverse, which signoff's
-corners do not hold, cannot be cancelled by any R-C network. `make crossings`
-(schematic, 1.62 V, commit d27ca95, build/crossings) gives the figures below,
-and they stand in signoff/pending.
+At 40 C the diode leaks about 20 pA, so the node droops about 15 uV a cycle,
+and a 200-cycle run from reset often holds no pulse. The row estimate_L_cold
+is a stretch row for that reason, and the supply row at 40 C judges the
+node-corrected density, which resolves the droop without a pulse. The
+decimator's 4096-cycle window is what resolves the cold end.
 
-| Section | Process | Range L at 85 C | Range H at 125 C |
-|---|---|---|---|
-| res high, cap low | slow | +8.1% | +14.3% |
-| res high, cap low | fast | +13.4% | +18.7% |
-| res low, cap high | slow | -12.4% | -15.6% |
-| res low, cap high | fast | -10.6% | -12.1% |
+The kit's crossed passive sections, res high with cap low and the reverse,
+which signoff's corners do not hold, cannot be cancelled by any R-C network.
+`make crossings` runs them at tt, with each block's shortest bench at the
+crossings of the corners, and writes its report to doc/crossings.rst. Its
+misses stand in signoff/pending.
 
-The two-point trim of later work removes these terms.
+`make code-window` compares the decimator's CODE over one whole range H
+window at the fast corner and 125 C. On commit d1c32c7 (2026-12-22, reset
+switch and sense diode extracted, the DAC, the comparator and the buffer's
+earlier input stage from their schematics) CODE was 1244 at 1.62 V and at
+1.98 V, a shift of 0 against a resolution of one code (0.08%).
 
 The packet follows the clock's low phase. `make duty` (schematic, typical,
-commit d27ca95) gives +0.94% and -0.90% of packet at 49% and 51% duty in
-range L and +0.39% and -0.41% in range H, where the fixed RECHARGE pattern lets the
-node drift by up to 9.7 mV and so understates the move. The clock must
-therefore hold 50 +/- 0.5% duty and 500 kHz +/- 1%.
+commit d27ca95, before the drawn core) gives +0.94% and -0.90% of packet at
+49% and 51% duty in range L and +0.39% and -0.41% in range H, where the
+fixed RECHARGE pattern of that commit let the node drift by up to 9.7 mV and
+so understates the move. The clock must therefore hold 50 +/- 0.5% duty and
+500 kHz +/- 1%.
 
-## 3 Pins
+## 4 Pins
 
 The IP's pins are listed below.
 
@@ -163,12 +131,12 @@ The IP's pins are listed below.
 | VRI | input | bench reference, 1.50 V, feeds the ladder and the bank's and DAC's switch drivers |
 | CLK | input | 500 kHz +/- 1%, 50 +/- 0.5% duty; its low phase times the packet |
 | RST_N | input | active-low reset; turns the reset switch on and clears the logic |
-| RANGE | input | 0 selects range L, 1 selects range H; applied at a window boundary |
+| RANGE | input | 0 selects range L, 1 selects range H; applied at a window boundary, after which the new range's first window opens at its first pulse after a cycle without one |
 | DOUT | output | RECHARGE, the loop's bitstream |
 | CODE[11:0] | output | pulse count of the last window (4096 cycles in L, 2048 in H) |
 | VALID | output | CODE belongs to a whole window of the selected range |
 
-## 4 Use
+## 5 Use
 
 Two commands do the set-up. The first runs the main job, the whole sensor
 at one corner, and prints the pulse count, the estimate and the diode's own
@@ -183,25 +151,29 @@ other targets are listed in the table below.
 
 | Target | Action |
 |---|---|
-| `make all` | netlists the leaf cells and builds the d_cosim library of the logic |
+| `make all` | netlists the leaf cells, draws the core and builds the d_cosim library of the logic |
+| `make core` | the drawn core: Magic layout, signoff's DRC, LVS and extraction of each drawn cell, then the loop on the extracted core in both ranges |
+| `make pictures` | the pictures of the drawn cells under doc |
 | `make psr` | the buffer's PSRR and the supply sweep of the loop at typical |
 | `make mc SEED=1` | the 16-sample mismatch set of the loop in each range, each sample's node-referred threshold beside its error |
 | `make duty` | the DAC packet at 49, 50 and 51% clock duty in each range, outside CI |
-| `make crossings` | the dac bench and the loop on the crossed passive sections, outside CI, about 25 minutes |
+| `make code-window` | CODE over one whole range H window at fast and 125 C, at 1.62 V and 1.98 V, outside CI, about 40 minutes |
+| `make crossings` | each block's shortest bench at the crossings of the corners and the loop and dac bench on the crossed passive sections, outside CI, about 30 minutes |
 | `make logic` | Icarus reset test, Verilator testbench, then the OpenROAD flow (not built yet, so it fails) |
-| `make core`, `make model` | not built yet; they say so and fail |
+| `make model` | not built yet; it says so and fails |
 
-## 5 Tools
+## 6 Tools
 
-The project needs ngspice 45 with d_cosim, xschem, Verilator, Icarus
-Verilog, Python 3 with pytest, the sky130A PDK under $PDK_ROOT, and
+The project needs ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus
+Verilog, Python 3 with pytest, the klayout Python module for the pictures
+($PYTHON_EXE), the sky130A PDK under $PDK_ROOT, and
 `signoff`, the sign-off command of this machine. CI (`.ci/run`) builds
 everything from source, runs `make test`, prints signoff/pending and runs
 `signoff run` on each configuration in signoff/. The last line of a sign-off
 run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in signoff/pending.
 
-## 6 Run time
+## 7 Run time
 
 A 200-cycle loop run took 168 to 186 s within the whole sign-off run, eight
 at a time on eight cores (commit 6929beb, before the buffer and comparator
@@ -216,7 +188,7 @@ clone with an empty HOME took 1275 s on eight cores with nothing beside it
 make duty ran on the same cores, so well over an hour is expected on two
 cores.
 
-## 7 Open items
+## 8 Open items
 
 Every row that is not met, and every part of the specification that is not
 built yet, stands in signoff/pending with its figure or reason. The design
