@@ -325,7 +325,7 @@ proc draw_dac {} {
     # its own switches, level with the row gap above the range L unit.
     array set track {
         TOP_L 11.9  TOP_H 13.4   VSS  13.96  VDRV 14.52
-        VPRE  15.08 NODE  15.64  VREF 16.2
+        VPRE  15.08 NODE  15.64  VREF 16.5
     }
     set array_y [expr {$track(TOP_L) - 4 * $pitch - ($pitch + $unit) / 2}]
     # gate tracks
