@@ -45,6 +45,9 @@ BLOCKS = [
                                                                       "vref_drift_mv")),
 ]
 
+CORNER_VDD = {"typical": 1.80, "slow": 1.62, "fast": 1.98}
+NO_SUPPLY  = {"diode"}
+
 # the loop and the dac run at each range's upper temperature in every case
 RANGES  = {"L": (0, 85), "H": (1, 125)}
 WHOLE   = {"dac": ("q_fc", "swing_v"), "loop": ("count", "error_pct", "estimate_na")}
@@ -188,6 +191,12 @@ def loop_post(folder, range_bit):
 def job(case, config, bench, settings, names, range_bit=None):
     corner, case_settings, passives = CASES[case]
     settings = dict(case_settings, **settings)
+    # the supply is given even where it is the corner's own, so that a row
+    # at another supply adds no second deck; the diode bench has none
+    if bench in NO_SUPPLY:
+        settings.pop("vdd", None)
+    else:
+        settings.setdefault("vdd", CORNER_VDD[corner])
     name = "%s/%s%s" % (case, bench, "" if range_bit is None else "_" + "LH"[range_bit])
     out, source = signoff_run(name, config, bench, corner, settings)
     if passives:
