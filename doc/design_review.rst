@@ -254,13 +254,14 @@ with the repair made and the part that now covers it.
        CLK_S) land on V_REF; the reset switch couples the step into the
        node, and the timed charge still loads the ladder at the decision
      - medium
-     - none yet: the node leaves its droop line by 0.9 to 1.3 mV and V_REF
-       moves 240 to 264 uV over the last 200 ns before the decision; the
-       cause and the candidate fixes are in
+     - the reset switch's n-well sits on a filtered copy of VREF (400 kOhm,
+       1.8 pF), so the node now leaves its droop line by at most 0.47 mV;
+       V_REF still moves 140 to 173 uV over the last 200 ns before the
+       decision, with the cause and the next candidates in
        doc/failures/loop-reference-kick.rst
-     - rows loop_node_edge_L, loop_node_edge_H, loop_vref_rise_L and
-       loop_vref_rise_H at every corner, unmet and listed in
-       signoff/pending
+     - rows loop_node_edge_L and loop_node_edge_H, met; rows
+       loop_vref_rise_L and loop_vref_rise_H, unmet after one attempt and
+       listed in signoff/pending
    * - K2
      - the dac and supply rows did not reach both ends of the temperature
        range

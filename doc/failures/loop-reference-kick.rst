@@ -1,29 +1,40 @@
 Bank reset and charge seen on the node and on V_REF
 ===================================================
 
-Status: open. Rows loop_node_edge_L and loop_node_edge_H (0.5 mV) and
-loop_vref_rise_L and loop_vref_rise_H (100 uV) are missed and stand in
-signoff/pending.
-
-In the loop at typical, with the drawn core extracted, the node leaves its
+In the loop at typical, with the drawn core extracted, the node left its
 droop line by 1.10 mV (range L) and 1.15 mV (range H) in cycles without a
-share, and V_REF still moves by 264 uV over the last 200 ns before each CLK
-rise.
+share, against 0.5 mV, and V_REF still moved by 264 uV over the last 200 ns
+before each CLK rise, against 100 uV (rows loop_node_edge and
+loop_vref_rise, commit 88de727).
 
 Cause: the bank's reset dumps about 1.3 pC into the V_REF net after CLK_S,
-and V_REF rises by about 0.3 V for some 100 ns. That step reaches the node
-through about 7 fF: the reset switch's drain junctions to its n-well,
-which sits on V_REF, about 2.9 fF of its own wiring and 0.7 fF in the DAC.
-The timed charge then draws its current from the V_PRE tap for the whole low
-phase, decaying with R_BANK C (about 0.8 us), and the ladder carries a part
-of it onto V_REF, which is still about 1 mV below the end of the high phase
-when the comparator decides. That part is the same in every cycle, so it is
-a constant threshold shift and row phases_vref_pattern (V_REF at the
-decision after a share against after none) holds within 0.5 uV.
+and V_REF rises by about 0.3 V for some 100 ns. The reset switch's n-well
+sat on V_REF, so that step reached the node through the drain junctions
+(about 3.5 fF), besides 2.9 fF of the switch's interleaved source and drain
+wiring and 0.7 fF in the DAC. The timed charge also draws its current from
+the V_PRE tap for the whole low phase, decaying with R_BANK C (about
+0.8 us), and the ladder carries a part of it onto V_REF, which is still
+moving when the comparator decides. That part is the same in every cycle,
+so row phases_vref_pattern (V_REF at the decision after a share against
+after none) holds within 0.5 uV.
 
-No attempt has been made yet. A larger V_REF capacitor lowers the kick but
-slows the tap's recovery, which row phases_vref_settle already holds at
-0.96 mV of its 1 mV at slow. The candidates are a bank reset to VSS with
-T/(R C) near 2, which takes the kick off V_REF altogether and also tracks
-the passive corners better, and a buffer on V_PRE, so that the charge
-current no longer flows in the ladder.
+Attempt 1: the reset switch's n-well moved to VWELL, a copy of VREF through
+a res_high_po of 0.35 um by 390 um (about 400 kOhm) and a 30 um MIM
+(1.8 pF), which holds the well at V_REF in DC and keeps the kick off it.
+The loop at typical in range H, with this reset switch as a schematic and
+the rest of the drawn core extracted, measured the node's departure at
+0.19 mV. The DAC's VREF track also
+moved 0.3 um further from NODE (0.72 fF to 0.48 fF). With the drawn core
+extracted, the departure is now 0.41 mV at typical and 0.32 to 0.47 mV at
+slow and fast, and V_REF's move before the decision fell to 140 to 173 uV,
+because the filter's capacitor also steadies the V_REF net. The reset's own
+settling improved as well (row phases_vref_settle, 0.75 mV at slow against
+0.96 mV before). Rows loop_node_edge_L and loop_node_edge_H are met,
+loop_vref_rise_L and loop_vref_rise_H are not, and they stand in
+signoff/pending.
+
+The V_REF move is the ladder's answer to the charge current, so a larger
+capacitor on V_REF alone cannot remove it without slowing the reset's
+settling. The candidates for a second attempt are a buffer on V_PRE, so that
+the charge current no longer flows in the ladder, and a bank reset to VSS
+with T/(R C) near 2, which also takes the reset's kick off V_REF.

@@ -82,7 +82,7 @@ the table below, with areas from signoff's LVS.
 | Cell | Content | Size |
 |---|---|---|
 | addleak_sense_diode | 50 um square N+ in P-well with the generator's P+ guard ring on VSS | 2644 um2 |
-| addleak_reset_switch | pfet_01v8_lvt, four 5 um fingers, n-well ring on VREF | 37 um2 |
+| addleak_reset_switch | pfet_01v8_lvt, four 5 um fingers, n-well ring on a copy of VREF through 400 kOhm of res_high_po and a 30 um MIM | 2386 um2 |
 | addleak_dac | 4 by 4 units of 1.65 um inside a ring of 20 dummies, range L unit at the edge beside its switches, switch row and VDRV drivers | 723 um2 |
 | addleak_comparator | StrongARM with an A B B A input quad, mirrored rows, SR latch, kick filters at the sides | 1765 um2 |
 
