@@ -103,14 +103,14 @@ fast.
      - +0.88%
      - -0.64%
      - +6.23%
-   * - 1 with the drawn core (diode, reset switch, DAC, comparator)
-       extracted, Q_NOM taken again from the extracted DAC (8.149 fC and
-       78.65 fC), and the buffer's PMOS input stage
-     - signoff sim loop at each corner, commit 88de727
+   * - 1 with the drawn core (diode, reset switch with its filtered well,
+       DAC, comparator) extracted, Q_NOM taken again from the extracted DAC
+       (8.149 fC and 78.65 fC), and the buffer's PMOS input stage
+     - sign-off run of .ci/run, commit 93b43a0
      - L
      - -1.35%
-     - +3.99%
-     - -1.86%
+     - +4.54%
+     - -1.35%
    * -
      -
      - H

@@ -27,7 +27,7 @@ signoff/pending.
        (res_high_po, 0.35 um by 360 um) for exactly the CLK low phase, from
        V_REF toward V_PRE, so R and C cancel in the packet (Section 3)
      - dac bench q_fc at every corner; rows estimate_L and estimate_H, met
-       on the first attempt (doc/corner_attempts.rst), +4.0% and -1.9% in
+       on the first attempt (doc/corner_attempts.rst), +4.5% and -1.3% in
        range L and +0.4% and +3.3% in range H at slow and fast with the
        drawn core extracted; the crossed sections by make crossings
    * - R2
@@ -256,7 +256,7 @@ with the repair made and the part that now covers it.
      - medium
      - the reset switch's n-well sits on a filtered copy of VREF (400 kOhm,
        1.8 pF), so the node now leaves its droop line by at most 0.47 mV;
-       V_REF still moves 140 to 173 uV over the last 200 ns before the
+       V_REF still moves 138 to 173 uV over the last 200 ns before the
        decision, with the cause and the next candidates in
        doc/failures/loop-reference-kick.rst
      - rows loop_node_edge_L and loop_node_edge_H, met; rows

@@ -25,15 +25,20 @@ class TableError(Exception):
     pass
 
 
-def specs(config):
-    """Row names and descriptions in the order signoff prints them: the
-    included files first, then the configuration's own rows."""
+def load(config):
     with open(config, "rb") as handle:
-        data = tomllib.load(handle)
+        return tomllib.load(handle)
+
+
+def specs(config):
+    """Row names, descriptions and benches in the order signoff prints them:
+    the included files first, then the configuration's own rows."""
+    data = load(config)
     rows = []
     for included in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
         rows += specs(os.path.join(ROOT, included))
-    rows += [(spec["name"], spec.get("about", spec["name"])) for spec in data.get("spec", [])]
+    rows += [(spec["name"], spec.get("about", spec["name"]), spec["figure"].split(".")[0])
+             for spec in data.get("spec", [])]
     return rows
 
 
@@ -67,6 +72,50 @@ def typical_values(path):
     return values
 
 
+INCLUDE  = re.compile(r"^\s*\.include\s+(\S+)", re.I | re.M)
+INSTANCE = re.compile(r"^\s*x\S*\s.*?\s(addleak_\w+)\s*$", re.I | re.M)
+
+
+def cells_of(deck, seen=None):
+    """Leaf cells that a deck instantiates, through its includes."""
+    seen = set() if seen is None else seen
+    path = os.path.normpath(deck)
+    if path in seen or not os.path.isfile(path):
+        return set()
+    seen.add(path)
+    with open(path) as handle:
+        text = handle.read()
+    found = set(name.lower() for name in INSTANCE.findall(text))
+    for target in INCLUDE.findall(text):
+        target = target.strip('"').replace("$ROOT", ROOT)
+        found |= cells_of(os.path.join(os.path.dirname(path), target), seen)
+    return found
+
+
+def sources(data):
+    """Netlist source of each bench: the drawn cells it holds are extracted."""
+    drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    if data.get("kind") == "analog":
+        drawn |= set(data.get("library", {}).get("cells", []))
+    result = {}
+    for bench in data.get("bench", []):
+        if "deck" not in bench:
+            result[bench["name"]] = "logic only"
+            continue
+        held = cells_of(os.path.join(ROOT, bench["deck"]))
+        extracted = sorted(held & drawn)
+        if not extracted:
+            result[bench["name"]] = "schematic"
+        elif held <= drawn:
+            result[bench["name"]] = "extracted"
+        elif set(extracted) == drawn:
+            result[bench["name"]] = "extracted core, other blocks schematic"
+        else:
+            result[bench["name"]] = "extracted " + ", ".join(cell.replace("addleak_", "") for cell in extracted) \
+                + "; other blocks schematic"
+    return result
+
+
 def short(value):
     try:
         return "%.4g" % float(value)
@@ -82,15 +131,17 @@ def table(config):
     if len(rows) != len(names):
         raise TableError("%s lists %d rows, the configuration %d" % (name, len(rows), len(names)))
     typical = typical_values(os.path.join(folder, "values.csv"))
-    lines = ["| Row | Limit | Typical | Worst | Where | Status |", "|---|---|---|---|---|---|"]
-    for (row, about), printed in zip(names, rows):
+    source = sources(load(config))
+    lines = ["| Row | Limit | Typical | Worst | Where | Status | Source |", "|---|---|---|---|---|---|---|"]
+    for (row, about, bench), printed in zip(names, rows):
         if printed["Row"] != about:
             raise TableError("%s: row %s is printed as %r" % (name, row, printed["Row"]))
         unit = (" " + printed["Unit"]) if printed["Unit"] else ""
         worst = (short(printed["Worst"]) + unit) if printed["Worst"] else ""
-        lines.append("| %s | %s%s | %s | %s | %s | %s |" % (
+        lines.append("| %s | %s%s | %s | %s | %s | %s | %s |" % (
             row, printed["Limit"], unit if printed["Limit"] != "no limit" else "",
-            (short(typical[row]) + unit) if row in typical else "", worst, printed["Where"], printed["Status"]))
+            (short(typical[row]) + unit) if row in typical else "", worst, printed["Where"], printed["Status"],
+            source.get(bench, "no bench yet")))
     return name, "\n".join(lines)
 
 
@@ -101,8 +152,9 @@ def main(argv=None):
     try:
         configs = sorted(path for path in glob.glob(os.path.join(ROOT, "signoff", "*.toml"))
                          if not path.endswith(".limits.toml"))
-        parts = ["The tables below come from %s. Status gives signoff's verdict and whether the row was "
-                 "judged on the schematic or on the extracted layout of the drawn cells." % options.run]
+        parts = ["The tables below come from %s. Status is signoff's verdict, which reads \"on the "
+                 "schematic\" wherever any block of the bench is a schematic. Source names the drawn cells "
+                 "that the row's bench simulates from their extracted netlists." % options.run]
         for config in configs:
             name, text = table(config)
             parts.append("Configuration %s:\n\n%s" % (name, text))

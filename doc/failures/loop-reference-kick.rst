@@ -25,8 +25,8 @@ The loop at typical in range H, with this reset switch as a schematic and
 the rest of the drawn core extracted, measured the node's departure at
 0.19 mV. The DAC's VREF track also
 moved 0.3 um further from NODE (0.72 fF to 0.48 fF). With the drawn core
-extracted, the departure is now 0.41 mV at typical and 0.32 to 0.47 mV at
-slow and fast, and V_REF's move before the decision fell to 140 to 173 uV,
+extracted, the departure is now 0.39 mV at typical and 0.30 to 0.47 mV at
+slow and fast, and V_REF's move before the decision fell to 138 to 173 uV,
 because the filter's capacitor also steadies the V_REF net. The reset's own
 settling improved as well (row phases_vref_settle, 0.75 mV at slow against
 0.96 mV before). Rows loop_node_edge_L and loop_node_edge_H are met,

@@ -12,11 +12,18 @@ import results_table  # noqa: E402
 
 CONFIG = """
 kind = "analog"
+[library]
+cells = ["addleak_amp"]
+[[bench]]
+name = "ac"
+deck = "benches/ac.sp"
 [[spec]]
 name = "gain"
+figure = "ac.gain_db"
 about = "open-loop gain"
 [[spec]]
 name = "leak"
+figure = "dc.leak_pa"
 about = "leakage, hot"
 """
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -34,7 +41,9 @@ leak,typical,0.3,pA,extracted
 
 def project(tmp_path, table=TABLE):
     os.makedirs(tmp_path / "signoff")
-    (tmp_path / "signoff" / "demo.toml").write_text(CONFIG)
+    os.makedirs(tmp_path / "benches")
+    (tmp_path / "benches" / "ac.sp").write_text("title\nxdut in out vdd 0 addleak_amp\n.end\n")
+    (tmp_path / "signoff" / "demo.toml").write_text(CONFIG.replace('kind = "analog"', 'kind = "analog"\n'))
     spec = tmp_path / "build" / "signoff" / "demo" / "spec"
     os.makedirs(spec)
     (spec / "table.md").write_text(table)
@@ -47,8 +56,8 @@ def test_table_copies_limits_typical_worst_and_status(tmp_path, monkeypatch):
     name, text = results_table.table(project(tmp_path))
     lines = text.splitlines()
     assert name == "demo"
-    assert lines[2] == "| gain | at least 60 dB | 68.02 dB | 61.23 dB | slow | met on the schematic |"
-    assert lines[3] == "| leak | at most 2 pA | 0.3 pA | 2.5 pA | fast | missed on the extracted layout |"
+    assert lines[2] == "| gain | at least 60 dB | 68.02 dB | 61.23 dB | slow | met on the schematic | extracted |"
+    assert lines[3] == "| leak | at most 2 pA | 0.3 pA | 2.5 pA | fast | missed on the extracted layout | no bench yet |"
 
 
 def test_table_refuses_rows_out_of_order(tmp_path, monkeypatch):
