@@ -198,10 +198,10 @@ switch and sense diode extracted, the DAC, the comparator and the buffer's
 earlier input stage from their schematics) CODE was 1244 at 1.62 V and at
 1.98 V, a shift of 0 against a resolution of one code (0.08%).
 
-The packet follows the clock's low phase. `make duty` (schematic, typical,
-commit d27ca95, before the drawn core) gives +0.94% and -0.90% of packet at
-49% and 51% duty in range L and +0.39% and -0.41% in range H, where the
-fixed RECHARGE pattern of that commit let the node drift by up to 9.7 mV and
+The packet follows the clock's low phase. `make duty` (typical, drawn core
+extracted, commit cb0c94c, 2026-12-22) gives +0.72% and -1.22% of packet at 49%
+and 51% duty in range L and +0.40% and -0.43% in range H, where the fixed
+RECHARGE pattern lets the node drift by up to 5.8 mV away from 50% duty and
 so understates the move. The clock must therefore hold 50 +/- 0.5% duty and
 500 kHz +/- 1%.
 
