@@ -77,8 +77,7 @@ sim:
 	$(MAKE) -s all || exit 1; \
 	mkdir -p build/sim; \
 	$(SIGNOFF_SIM) loop $$args --samples 0 --out build/sim/loop >build/sim/loop.log 2>&1; \
-	grep -v -e '^Not a sign-off' -e '^row ' build/sim/loop.log; \
-	grep -q 'error_pct=' build/sim/loop.log || { echo "make sim: the loop run gave no estimate"; exit 1; }
+	$(PYTHON) scripts/sim_report.py build/sim/loop || { tail -5 build/sim/loop.log; exit 1; }
 
 psr: all
 	$(SIGNOFF_SIM) psrr --corner typical --out build/sim/psrr

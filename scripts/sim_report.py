@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# sim_report.py   make sim's summary of one loop run
+# ==============================================================================
+"""Prints the pulse count, the estimate, the diode's own leakage and the
+error between them from the run folder that signoff sim left."""
+
+import glob
+import os
+import sys
+
+
+def figures(path):
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            name, equals, value = line.partition("=")
+            if equals:
+                try:
+                    values[name.strip()] = float(value)
+                except ValueError:
+                    raise ValueError("%s: %r is not a number" % (path, value.strip()))
+    return values
+
+
+def report(folder):
+    runs = glob.glob(os.path.join(folder, "spec", "loop", "*", "post.log"))
+    if len(runs) != 1:
+        raise ValueError("%s holds %d loop runs, not one" % (folder, len(runs)))
+    run = os.path.dirname(runs[0])
+    values = figures(runs[0])
+    values.update(figures(os.path.join(run, "loop_figures.txt")))
+    missing = [name for name in ("count", "window_cycles", "estimate_na", "leakage_na", "error_pct")
+               if name not in values]
+    if missing:
+        raise ValueError("%s lacks %s" % (run, ", ".join(missing)))
+    return "\n".join([
+        "run            %s" % os.path.basename(run),
+        "pulse count    %d in %d cycles" % (values["count"], values["window_cycles"]),
+        "estimate       %.4g nA" % values["estimate_na"],
+        "diode leakage  %.4g nA" % values["leakage_na"],
+        "error          %+.2f %%" % values["error_pct"],
+    ])
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: sim_report.py RUN_FOLDER", file=sys.stderr)
+        return 2
+    try:
+        print(report(argv[0]))
+    except (OSError, ValueError) as error:
+        print("make sim: %s" % error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,42 @@
+# ==============================================================================
+# test_sim_report.py   make sim's summary of one loop run
+# ==============================================================================
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "scripts"))
+import sim_report  # noqa: E402
+
+
+def run_folder(tmp_path, post="count = 104\nwindow_cycles = 199\nestimate_na = 20.552\nerror_pct = 0.36313\n",
+               figures="leakage_na = 20.477\nvdd = 1.62\n"):
+    run = tmp_path / "spec" / "loop" / "slow_range_1.0_temp_125.0"
+    os.makedirs(run)
+    (run / "post.log").write_text(post)
+    (run / "loop_figures.txt").write_text(figures)
+    return str(tmp_path)
+
+
+def test_report_known_answer(tmp_path):
+    lines = sim_report.report(run_folder(tmp_path)).splitlines()
+    assert lines[1] == "pulse count    104 in 199 cycles"
+    assert lines[2] == "estimate       20.55 nA"
+    assert lines[3] == "diode leakage  20.48 nA"
+    assert lines[4] == "error          +0.36 %"
+
+
+def test_report_needs_every_figure(tmp_path):
+    with pytest.raises(ValueError):
+        sim_report.report(run_folder(tmp_path, post="count = 104\n"))
+
+
+def test_report_refuses_a_garbled_figure(tmp_path):
+    with pytest.raises(ValueError):
+        sim_report.report(run_folder(tmp_path, figures="leakage_na = nan-ish\n"))
+
+
+def test_report_needs_exactly_one_run(tmp_path):
+    assert sim_report.main([str(tmp_path)]) == 1

@@ -231,6 +231,8 @@ leakage. The second runs the tests.
 
 CORNER is typical, slow or fast (tt, ss and ff are accepted too), TEMP is
 40 to 125 (C) and RANGE is L or H; the defaults are typical, 125 and H. The
+run takes about four minutes on one thread, and signoff's full line of
+figures stays in build/sim/loop.log. The
 other targets are listed in the table below.
 
 | Target | Action |
