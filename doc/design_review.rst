@@ -175,8 +175,8 @@ they held for the plan.
 -------------------------------------
 
 The timed charge (the bank, R_BANK, V_REF at 0.55 V and the resets on every
-cycle) changed the architecture, so the revised plan was reviewed again. The
-table below gives its findings and the parts that now cover them.
+cycle) changed the architecture, and the review of the revised plan gave the
+findings in the table below, with the parts that now cover them.
 
 .. list-table::
    :header-rows: 1
