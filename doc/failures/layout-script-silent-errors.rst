@@ -3,8 +3,9 @@ Layout script errors that Magic hides
 
 Two faults in the core's Magic script passed make layout without a message.
 A Tcl error (a missing brace, a bad command) stopped the script, Magic still
-exited 0, and the GDS of an earlier run was left in build/layout. A helper
-procedure named after a Magic command (snap, path) replaced that command, so
+exited 0, and the GDS of an earlier run was left in build/layout. A
+procedure of the script named after a Magic command (snap, path) replaced
+that command, so
 the kit's device generators failed quietly and left empty device cells in
 the GDS.
 
