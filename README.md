@@ -263,8 +263,9 @@ that everything that failed stands in signoff/pending.
 
 `.ci/run` on a clean clone of commit 93b43a0 with an empty HOME took 1918 s
 on eight cores with nothing beside it, of which the models configuration's
-rows took 1833 s. That is over the 30-minute aim, and the excess stands in
-signoff/pending. With the drawn core extracted a 200-cycle loop run takes
+rows took 1833 s. The same run on commit c165e83, whose circuits and
+benches are those of 93b43a0, took 1931 s and gave the same figures. That
+is over the 30-minute aim, and the excess stands in signoff/pending. With the drawn core extracted a 200-cycle loop run takes
 about 220 s on one thread (175 s with every block a schematic), 12 s of
 which load the PDK's models, and the run holds 59 of them (41 in the loop
 bench, 32 of those mismatch samples, and 18 in the supply bench). The
