@@ -28,7 +28,8 @@ rinn     inn_src  inn  5k
 cinp     inp  0  200f
 cinn     inn  0  200f
 
-vclk     clk  0  PULSE(0 {vsup} {tdel} {tedge} {tedge} {tperiod/2-tedge} {tperiod})
+vclk     clk_src  0  PULSE(0 {vsup} {tdel} {tedge} {tedge} {tperiod/2-tedge} {tperiod})
+rclk     clk_src  clk  200
 
 xdut     inp inn clk comp vdd vss addleak_comparator
 cload    comp  0  10f

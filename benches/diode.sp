@@ -5,9 +5,11 @@ Addleak sense diode capacitance and leakage
 .option num_threads=1
 .param vref=0.55
 
-* diode held at V_REF through a small sense resistor
+* diode held at V_REF through 1 kOhm of source resistance and a 0 V meter;
+* the resistor's pole sits near 50 MHz and its drop is 20 uV at 125 C
 vk   k_src 0 dc {vref} ac 1
-vmet k_src k 0
+rk   k_src k_meter 1k
+vmet k_meter k 0
 xdut k 0 addleak_sense_diode
 
 .control

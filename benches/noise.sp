@@ -14,6 +14,7 @@ Addleak resolution estimate from .noise
 * samples are independent, and each moves Q_NOM / 0.64 V times its rms voltage
 * into the node.
 .option num_threads=1
+.include $ROOT/benches/q_nom.spice
 
 * The sparse solver is forced because KLU has no noise analysis in ngspice 45.
 .option sparse
@@ -51,8 +52,8 @@ xshare      node vtap vref high high high high vri vdd 0 addleak_dac
 vnode       node 0 {vri*11/30}
 
 .control
-let q_l    = 8.149e-15
-let q_h    = 78.65e-15
+let q_l    = q_nom_l
+let q_h    = q_nom_h
 let swing  = 0.64
 let f_clk  = 500e3
 let window = 1e-3

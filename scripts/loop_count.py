@@ -121,24 +121,19 @@ def decimator_count(columns, scale, vdd):
 
 def node_terms(columns, scale, bits, start):
     """Node step per pulse, net node change over the window, and the node-referred threshold."""
-    rises, droops, fired, idle = [], [], [], []
-    for cycle in range(start, len(bits)):
-        edge = k.CYCLE0_S + cycle * k.PERIOD_S
-        before = at(columns, scale, NODE, edge + k.BEFORE_S)
-        after = at(columns, scale, NODE, edge + k.SAMPLE_S)
-        (rises if bits[cycle] else droops).append(after - before)
-        level = at(columns, scale, NODE, edge - 0.01e-6) - at(columns, scale, VREF, edge - 0.01e-6)
-        (fired if bits[cycle] else idle).append(level)
+    _, change, rises, droops = fixed_window(columns, scale, bits, start)
     if not rises or not droops:
         raise WaveError("the window needs cycles with and without RECHARGE")
-    droop = sum(droops) / len(droops)
-    step = sum(rises) / len(rises) - droop
+    step = sum(rises) / len(rises) - sum(droops) / len(droops)
     if step <= 0:
         raise WaveError("the node does not rise on a pulse")
-    first = at(columns, scale, NODE, k.CYCLE0_S + start * k.PERIOD_S - 0.01e-6)
-    last = at(columns, scale, NODE, k.CYCLE0_S + k.CYCLES * k.PERIOD_S - 0.01e-6)
+    fired, idle = [], []
+    for cycle in range(start, len(bits)):
+        edge = k.CYCLE0_S + cycle * k.PERIOD_S
+        level = at(columns, scale, NODE, edge - 0.01e-6) - at(columns, scale, VREF, edge - 0.01e-6)
+        (fired if bits[cycle] else idle).append(level)
     threshold = 0.5 * (max(fired) + min(idle)) if fired and idle else float("nan")
-    return step, last - first, threshold
+    return step, change, threshold
 
 
 def edge_departure(columns, scale, bits, start):

@@ -9,6 +9,11 @@ import glob
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import results_table  # noqa: E402
+
+CONFIG = os.path.join(results_table.ROOT, "signoff", "addleak.toml")
+
 
 def figures(path):
     values = {}
@@ -23,7 +28,7 @@ def figures(path):
     return values
 
 
-def report(folder):
+def report(folder, config=CONFIG):
     runs = glob.glob(os.path.join(folder, "spec", "loop", "*", "post.log"))
     if len(runs) != 1:
         raise ValueError("%s holds %d loop runs, not one" % (folder, len(runs)))
@@ -40,6 +45,7 @@ def report(folder):
         "estimate       %.4g nA" % values["estimate_na"],
         "diode leakage  %.4g nA" % values["leakage_na"],
         "error          %+.2f %%" % values["error_pct"],
+        "netlists       %s" % results_table.sources(results_table.load(config))["loop"],
     ])
 
 

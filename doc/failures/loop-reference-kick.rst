@@ -33,8 +33,13 @@ settling improved as well (row phases_vref_settle, 0.75 mV at slow against
 loop_vref_rise_L and loop_vref_rise_H are not, and they stand in
 signoff/pending.
 
-The V_REF move is the ladder's answer to the charge current, so a larger
-capacitor on V_REF alone cannot remove it without slowing the reset's
+A first sizing of the filter, 100 kOhm and two 30 um MIM units (3.7 pF),
+took V_REF's move down to 16 uV on the schematic but left V_REF 1.12 mV from
+settled at the end of the bank's reset at slow, against 1 mV (row
+phases_vref_settle), because the filter's capacitor took part of the kick
+and gave it back slowly. The drawn filter has the longer resistor and one
+MIM unit. The V_REF move is the ladder's answer to the charge current, so a
+larger capacitor on V_REF alone cannot remove it without slowing the reset's
 settling. The candidates for a second attempt are a buffer on V_PRE, so that
 the charge current no longer flows in the ladder, and a bank reset to VSS
 with T/(R C) near 2, which also takes the reset's kick off V_REF.

@@ -256,18 +256,26 @@ private:
 // -----------------------------------------------------------------------------
 // Directed cases
 // -----------------------------------------------------------------------------
+// A run of pulses, then idle cycles, then one pulse: no window may open
+// before the pulse that follows the gap, and that pulse opens it.
+void expect_window_after_gap(Bench& bench, bool range, int pulses, int gap, const std::string& what)
+{
+    for (int i = 0; i < pulses; ++i) bench.step(true, range);
+    bench.expect(bench.read().count == 0, "no window during the run of pulses, " + what);
+    for (int i = 0; i < gap; ++i) bench.step(false, range);
+    bench.expect(bench.read().count == 0, "no window over the gap, " + what);
+    bench.step(true, range);
+    bench.step(false, range);
+    bench.expect(bench.read().count == 1, "window opens at the first pulse after the gap, " + what);
+}
+
 // Eight pulses straight after reset, one gap, then pulses on every other
 // cycle. The window opens on cycle 9, the first pulse after the gap.
 void case_start_after_gap(Bench& bench)
 {
     bench.case_name = "start_after_gap";
     bench.reset(true);
-    for (int i = 0; i < 8; ++i) bench.step(true, true);
-    bench.expect(bench.read().count == 0, "no window before the gap");
-    bench.step(false, true);
-    bench.step(true, true);
-    bench.step(false, true);
-    bench.expect(bench.read().count == 1, "window opens on the pulse after the gap");
+    expect_window_after_gap(bench, true, 8, 1, "after reset");
 
     for (int i = 0; i < 2046; ++i) bench.step(i % 2 == 1, true);
     bench.expect(!bench.read().valid, "VALID low inside the first window");
@@ -339,14 +347,7 @@ void case_range_in_window(Bench& bench)
     bench.expect(!bench.read().valid, "VALID low for the first window of H");
 
     // The H window waits for a pulse after a gap, as after reset
-    for (int i = 0; i < 5; ++i) bench.step(true, true);
-    bench.expect(bench.read().count == 0, "no H window during the first run of pulses");
-    bench.step(false, true);
-    bench.step(false, true);
-    bench.expect(bench.read().count == 0, "no H window over the gap");
-    bench.step(true, true);
-    bench.step(false, true);
-    bench.expect(bench.read().count == 1, "H window opens at the first pulse after the gap");
+    expect_window_after_gap(bench, true, 5, 2, "range H after L");
     for (int i = 0; i < 2046; ++i) bench.step(true, true);
     bench.expect(!bench.read().valid, "VALID low until the window ends");
     bench.step(true, true);
@@ -368,12 +369,7 @@ void case_range_back_to_low(Bench& bench)
     for (int i = 0; i < 10; ++i) bench.step(false, false);
     while (bench.reference().elapsed() != 0) bench.step(true, false);
     bench.expect(!bench.read().range_q, "range_q moves back at the boundary");
-    for (int i = 0; i < 20; ++i) bench.step(true, false);
-    bench.expect(bench.read().count == 0, "no L window during the run of L pulses");
-    bench.step(false, false);
-    bench.step(true, false);
-    bench.step(false, false);
-    bench.expect(bench.read().count == 1, "L window opens at the first pulse after the gap");
+    expect_window_after_gap(bench, false, 20, 1, "range L after H");
 }
 
 // -----------------------------------------------------------------------------

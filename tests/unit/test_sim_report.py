@@ -26,6 +26,7 @@ def test_report_known_answer(tmp_path):
     assert lines[2] == "estimate       20.55 nA"
     assert lines[3] == "diode leakage  20.48 nA"
     assert lines[4] == "error          +0.36 %"
+    assert lines[5].startswith("netlists       extracted ")
 
 
 def test_report_needs_every_figure(tmp_path):
