@@ -18,7 +18,7 @@ DRAWN    := addleak_sense_diode addleak_reset_switch addleak_dac addleak_compara
 LVS_NETLISTS := $(DRAWN:%=build/lvs/%.spice)
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout pictures logic-build sim psr mc duty code-window crossings core model logic flow test clean
+.PHONY: all netlists layout pictures logic-build sim psr mc duty code-window crossings core model transfer logic flow test clean
 
 all: netlists layout logic-build
 
@@ -126,8 +126,24 @@ core: all
 	$(SIGNOFF_SIM) loop --corner typical --at temp=85 --at range=0 --samples 0 --out build/core/loop_l | grep -v '^row '
 	$(SIGNOFF_SIM) loop --corner typical --at temp=125 --at range=1 --samples 0 --out build/core/loop_h | grep -v '^row '
 
+# the block benches at one corner, the model fitted from them and its count
+# against the transistor loop's, at the model row's temperature for RANGE
 model:
-	@echo "make model: the real-number model is not built yet"; exit 1
+	@args=$$($(PYTHON) scripts/sim_args.py --model '$(CORNER)' '$(RANGE)') || exit 2; \
+	$(MAKE) -s all || exit 1; \
+	mkdir -p build/model; \
+	$(SIGNOFF_SIM) model $$args --samples 0 --out build/model/count_$(RANGE) >build/model/count_$(RANGE).log 2>&1; \
+	$(PYTHON) scripts/sim_report.py --model build/model/count_$(RANGE) || { tail -5 build/model/count_$(RANGE).log; exit 1; }
+
+# the model's code against temperature in both ranges at every corner, with
+# the decimator's own windows, and its linearity, outside CI; about 6 minutes
+transfer: all
+	@mkdir -p build/model
+	@for corner in typical slow fast; do \
+	  $(SIGNOFF_SIM) transfer --corner $$corner --samples 0 --out build/model/transfer_$$corner \
+	    >build/model/transfer_$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) scripts/transfer_table.py build/model/transfer_*/spec/transfer/*/transfer.csv
 
 flow:
 	@echo "make flow: the OpenROAD flow of the logic is not built yet"; exit 1

@@ -23,6 +23,7 @@ module addleak_analog_model (
     real tau;          // s, R_BANK times the capacitance it charges
     real c_dac_l;      // F, range L group as seen from the node
     real c_dac_h;      // F, range H group
+    real release_step;     // V, node less V_REF as the reset switch opens
 
     // Every parameter must come from the fit, so a missing one stops the run
     task automatic take(input string name, output real value);
@@ -40,6 +41,7 @@ module addleak_analog_model (
         take("tau", tau);
         take("c_dac_l", c_dac_l);
         take("c_dac_h", c_dac_h);
+        take("release_step", release_step);
         node = v_ref;
         comp = 1'b0;
     end
@@ -47,7 +49,10 @@ module addleak_analog_model (
     // -------------------------------------------------------------------------
     // Node
     // -------------------------------------------------------------------------
+    localparam realtime SHARE_NS = 500;
+
     realtime node_time = 0;
+    realtime rise_time = 0;
     realtime fall_time = -1;
     real     top       = 0;
 
@@ -58,9 +63,12 @@ module addleak_analog_model (
         if (!rst_n) node = v_ref;
     endtask
 
-    // Q = C_DAC C_INT / (C_DAC + C_INT) (V_TOP - V_NODE)
-    function automatic real share(input real level, input real plate, input real c_dac);
-        return (c_node * level + c_dac * plate) / (c_node + c_dac);
+    // Q = C_DAC C_INT / (C_DAC + C_INT) (V_TOP - V_NODE), with V_NODE as it
+    // stood when the share closed, SHARE_NS after the rise
+    function automatic real share(input real plate, input real c_dac);
+        real level;
+        level = node + leakage / c_node * (($realtime - rise_time - SHARE_NS) * 1e-9);
+        return c_dac / (c_node + c_dac) * (plate - level);
     endfunction
 
     // V_TOP = V_REF + (V_PRE - V_REF) (1 - exp(-T / (R C))), T the low phase
@@ -72,20 +80,28 @@ module addleak_analog_model (
     // -------------------------------------------------------------------------
     // Cycle
     // -------------------------------------------------------------------------
-    // CLK rises: the charge stops and the comparator decides. The share
-    // lands before CLK falls, and the bank and groups restart from V_REF.
+    // CLK rises: the charge stops and the comparator decides. The share has
+    // closed before CLK falls, where its charge is added, and the bank and
+    // groups restart from V_REF.
     always @(posedge clk) begin
         integrate();
+        rise_time = $realtime;
         top  = timed_charge(fall_time < 0 ? 0 : $realtime - fall_time);
         comp <= node < v_ref + threshold;
     end
 
     always @(negedge clk) begin
         integrate();
-        if (rst_n && recharge) node = share(node, top, range_q ? c_dac_h : c_dac_l);
+        if (rst_n && recharge) node = node + share(top, range_q ? c_dac_h : c_dac_l);
         fall_time = $realtime;
     end
 
-    always @(rst_n) integrate();
+    // The switch's own charge leaves the node off V_REF as it opens
+    always @(negedge rst_n) integrate();
+
+    always @(posedge rst_n) begin
+        integrate();
+        node = v_ref + release_step;
+    end
 
 endmodule

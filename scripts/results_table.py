@@ -99,20 +99,26 @@ def sources(data):
         drawn |= set(data.get("library", {}).get("cells", []))
     result = {}
     for bench in data.get("bench", []):
-        if "deck" not in bench:
+        if "deck" in bench:
+            held, prefix = cells_of(os.path.join(ROOT, bench["deck"])), ""
+        elif bench.get("cell"):
+            # a command bench that simulates the cells it lists: the model
+            cells = bench["cell"]
+            held, prefix = set([cells] if isinstance(cells, str) else cells), "model against "
+        else:
             result[bench["name"]] = "logic only"
             continue
-        held = cells_of(os.path.join(ROOT, bench["deck"]))
         extracted = sorted(held & drawn)
         if not extracted:
-            result[bench["name"]] = "schematic"
+            source = "schematic"
         elif held <= drawn:
-            result[bench["name"]] = "extracted"
+            source = "extracted"
         elif set(extracted) == drawn:
-            result[bench["name"]] = "extracted core, other blocks schematic"
+            source = "extracted core, other blocks schematic"
         else:
-            result[bench["name"]] = "extracted " + ", ".join(cell.replace("addleak_", "") for cell in extracted) \
+            source = "extracted " + ", ".join(cell.replace("addleak_", "") for cell in extracted) \
                 + "; other blocks schematic"
+        result[bench["name"]] = prefix + source
     return result
 
 

@@ -2,13 +2,15 @@
 # ==============================================================================
 # sim_args.py   Checks make sim's settings and gives signoff's
 # ==============================================================================
-"""Prints the signoff sim options for CORNER, TEMP and RANGE, or an error."""
+"""Prints the signoff sim options for CORNER, TEMP and RANGE, or an error.
+With --model, TEMP is the model row's own for the range."""
 
 import sys
 
 CORNERS = {"typical": "typical", "tt": "typical", "slow": "slow", "ss": "slow", "fast": "fast", "ff": "fast"}
 RANGES = {"L": 0, "H": 1}
 TEMP_MIN, TEMP_MAX = 40.0, 125.0
+MODEL_TEMPS = {"L": 85, "H": 125}
 
 
 def options(corner, temp, range_name):
@@ -25,14 +27,23 @@ def options(corner, temp, range_name):
     return "--corner %s --at temp=%g --at range=%d" % (CORNERS[corner], value, RANGES[range_name])
 
 
+def model_options(corner, range_name):
+    if range_name not in RANGES:
+        raise ValueError("unknown RANGE '%s'; use L (40 to 85 C) or H (80 to 125 C)" % range_name)
+    return options(corner, str(MODEL_TEMPS[range_name]), range_name)
+
+
 def main(argv):
-    if len(argv) != 3:
-        print("usage: sim_args.py CORNER TEMP RANGE", file=sys.stderr)
+    target = "sim"
+    if argv[:1] == ["--model"]:
+        target, argv = "model", argv[1:]
+    if len(argv) != (2 if target == "model" else 3):
+        print("usage: sim_args.py CORNER TEMP RANGE, or sim_args.py --model CORNER RANGE", file=sys.stderr)
         return 2
     try:
-        print(options(*argv))
+        print(model_options(*argv) if target == "model" else options(*argv))
     except ValueError as error:
-        print("make sim: %s" % error, file=sys.stderr)
+        print("make %s: %s" % (target, error), file=sys.stderr)
         return 2
     return 0
 

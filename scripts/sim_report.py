@@ -3,7 +3,8 @@
 # sim_report.py   make sim's summary of one loop run
 # ==============================================================================
 """Prints the pulse count, the estimate, the diode's own leakage and the
-error between them from the run folder that signoff sim left."""
+error between them from the run folder that signoff sim left, or with
+--model the model's count against the transistor loop's."""
 
 import glob
 import os
@@ -49,14 +50,38 @@ def report(folder, config=CONFIG):
     ])
 
 
+def model_report(folder, config=CONFIG):
+    runs = glob.glob(os.path.join(folder, "spec", "model", "*", "command.log"))
+    if len(runs) != 1:
+        raise ValueError("%s holds %d model runs, not one" % (folder, len(runs)))
+    values = figures(runs[0])
+    names = ("model_count", "model_window", "loop_count", "loop_window", "count_error_pct",
+             "node_leakage_na", "swing_v", "tau_us")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError("%s lacks %s" % (runs[0], ", ".join(missing)))
+    return "\n".join([
+        "run            %s" % os.path.basename(os.path.dirname(runs[0])),
+        "fit            node leakage %.4g nA, swing %.4g V, tau %.4g us" % (
+            values["node_leakage_na"], values["swing_v"], values["tau_us"]),
+        "model          %d pulses in %d cycles" % (values["model_count"], values["model_window"]),
+        "transistors    %d pulses in %d cycles" % (values["loop_count"], values["loop_window"]),
+        "count error    %+.2f %% (limit 3 %%)" % values["count_error_pct"],
+        "netlists       %s" % results_table.sources(results_table.load(config))["model"],
+    ])
+
+
 def main(argv):
+    target = "sim"
+    if argv[:1] == ["--model"]:
+        target, argv = "model", argv[1:]
     if len(argv) != 1:
-        print("usage: sim_report.py RUN_FOLDER", file=sys.stderr)
+        print("usage: sim_report.py [--model] RUN_FOLDER", file=sys.stderr)
         return 2
     try:
-        print(report(argv[0]))
+        print(model_report(argv[0]) if target == "model" else report(argv[0]))
     except (OSError, ValueError) as error:
-        print("make sim: %s" % error, file=sys.stderr)
+        print("make %s: %s" % (target, error), file=sys.stderr)
         return 1
     return 0
 

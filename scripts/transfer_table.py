@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# transfer_table.py   The model's code against temperature, as a table
+# ==============================================================================
+"""Merges the transfer CSVs that the model bench wrote at each corner into
+one CSV, and writes doc/transfer.rst with the code per temperature and the
+linearity of CODE against the node's leakage."""
+
+import argparse
+import csv
+import datetime
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+COLUMNS = ["corner", "range", "temp_c", "leakage_na", "code", "ideal_code"]
+CORNERS = ["typical", "slow", "fast"]
+WINDOWS = {"L": 4096, "H": 2048}
+
+
+class TableError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+def read_rows(paths):
+    rows = []
+    for path in paths:
+        try:
+            with open(path, newline="") as handle:
+                reader = csv.DictReader(handle)
+                if reader.fieldnames != COLUMNS:
+                    raise TableError("%s has columns %s, not %s" % (path, reader.fieldnames, COLUMNS))
+                for line, row in enumerate(reader, start=2):
+                    try:
+                        rows.append({
+                            "corner": row["corner"],
+                            "range": row["range"],
+                            "temp_c": int(row["temp_c"]),
+                            "leakage_na": float(row["leakage_na"]),
+                            "code": int(row["code"]),
+                            "ideal_code": float(row["ideal_code"]),
+                        })
+                    except (TypeError, ValueError):
+                        raise TableError("%s line %d cannot be read: %s" % (path, line, row))
+        except OSError as error:
+            raise TableError("cannot read %s: %s" % (path, error))
+    found = {(row["corner"], row["range"]) for row in rows}
+    wanted = {(corner, name) for corner in CORNERS for name in WINDOWS}
+    if found != wanted:
+        raise TableError("the transfer holds %s, not every corner in both ranges" % sorted(found))
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Linearity
+# ------------------------------------------------------------------------------
+def straight_line(points):
+    """Least-squares line through (x, y); returns slope, offset."""
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread == 0:
+        raise TableError("every point has the same leakage")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def linearity(rows, corner, name):
+    """Gain against the ideal code per nA, the worst error against the ideal
+    code, and the worst departure from the best straight line (INL), in codes."""
+    chosen = [row for row in rows if row["corner"] == corner and row["range"] == name]
+    points = [(row["leakage_na"], row["code"]) for row in chosen]
+    slope, offset = straight_line(points)
+    ideal_slope = chosen[0]["ideal_code"] / chosen[0]["leakage_na"]
+    inl = max(abs(code - (slope * leakage + offset)) for leakage, code in points)
+    worst = max((100.0 * (row["code"] / row["ideal_code"] - 1.0) for row in chosen), key=abs)
+    return {"gain_pct": 100.0 * (slope / ideal_slope - 1.0), "offset": offset, "inl": inl, "worst_pct": worst}
+
+
+# ------------------------------------------------------------------------------
+# Writing
+# ------------------------------------------------------------------------------
+def commit():
+    try:
+        return subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"],
+                              capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        raise TableError("cannot read the commit of %s" % ROOT)
+
+
+def write_csv(rows, path):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        for row in rows:
+            writer.writerow([row[column] for column in COLUMNS])
+
+
+def rst_table(header, body):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *body)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    for row in body:
+        lines.append("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def write_rst(rows, path, run):
+    out = [
+        ".. Generated by scripts/transfer_table.py from `make transfer`; do not edit.",
+        "",
+        "Code transfer of the model",
+        "==========================",
+        "",
+        "Every figure on this page comes from the real-number model (model), fitted",
+        "at each corner from that corner's block benches, with the drawn core",
+        "extracted and the other blocks schematic. The sampler and the decimator",
+        "run as RTL, and each code is the first whole window after reset (4096",
+        "cycles in range L, 2048 in range H). The ideal code is the node's leakage",
+        "over the window divided by Q_NOM f_CLK. %s" % run,
+        "",
+    ]
+    for number, name in enumerate(("L", "H"), start=1):
+        chosen = sorted((row for row in rows if row["range"] == name), key=lambda row: row["temp_c"])
+        temps = sorted({row["temp_c"] for row in chosen})
+        out += ["%d Range %s" % (number, name), "-" * (len("%d Range %s" % (number, name))), ""]
+        out.append("The table below gives the code at each temperature and corner, beside the")
+        out.append("ideal code at typical.")
+        out.append("")
+        body = []
+        for temp in temps:
+            at_temp = {row["corner"]: row for row in chosen if row["temp_c"] == temp}
+            typical = at_temp["typical"]
+            body.append(["%d" % temp, "%.4g" % typical["leakage_na"], "%.1f" % typical["ideal_code"]]
+                        + ["%d" % at_temp[corner]["code"] for corner in CORNERS])
+        out.append(rst_table(["Temp (C)", "Leakage (nA)", "Ideal", "Typical", "Slow", "Fast"], body))
+        out.append("")
+
+    out += ["3 Linearity", "-----------", ""]
+    out.append("The table below fits a straight line to CODE against the node's leakage for")
+    out.append("each range and corner. Gain is the line's slope against the ideal one, INL")
+    out.append("the largest departure of a code from the line, and the worst error the")
+    out.append("largest departure of a code from its ideal code.")
+    out.append("")
+    body = []
+    for name in ("L", "H"):
+        for corner in CORNERS:
+            figures = linearity(rows, corner, name)
+            body.append([name, corner, "%+.2f" % figures["gain_pct"], "%+.1f" % figures["offset"],
+                         "%.1f" % figures["inl"], "%+.2f" % figures["worst_pct"]])
+    out.append(rst_table(["Range", "Corner", "Gain (%)", "Offset (codes)", "INL (codes)", "Worst error (%)"], body))
+    out.append("")
+    with open(path, "w") as handle:
+        handle.write("\n".join(out))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("csv", nargs="+", help="transfer.csv of each corner")
+    parser.add_argument("--merged", default=os.path.join(ROOT, "build", "model", "transfer.csv"))
+    parser.add_argument("--rst", default=os.path.join(ROOT, "doc", "transfer.rst"))
+    options = parser.parse_args(argv)
+    try:
+        rows = read_rows(options.csv)
+        run = "The run is `make transfer` at commit %s on %s." % (commit(), datetime.date.today().isoformat())
+        os.makedirs(os.path.dirname(options.merged), exist_ok=True)
+        write_csv(rows, options.merged)
+        write_rst(rows, options.rst, run)
+    except TableError as error:
+        print("transfer_table: %s" % error, file=sys.stderr)
+        return 1
+    print("wrote %s and %s" % (options.merged, options.rst))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
