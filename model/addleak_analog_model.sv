@@ -86,6 +86,11 @@ module addleak_analog_model (
         fall_time = $realtime;
     end
 
-    always @(rst_n) integrate();
+    // The reset switch holds the node at V_REF up to the release, so the
+    // droop restarts there and not at the last clock edge under reset.
+    always @(rst_n) begin
+        if (rst_n) node_time = $realtime;
+        integrate();
+    end
 
 endmodule
