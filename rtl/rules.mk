@@ -33,7 +33,7 @@ $(LOGIC_SO): $(LOGIC_RTL)
 # ------------------------------------------------------------------------------
 # Verilator testbench
 # ------------------------------------------------------------------------------
-$(LOGIC_TB): $(LOGIC_RTL) tests/logic/addleak_logic_tb.cpp
+$(LOGIC_TB): $(LOGIC_RTL) tests/logic/addleak_logic_tb.cpp tests/logic/addleak_bench.h
 	@rm -rf build/logic/bench
 	@mkdir -p build/logic/bench
 	@$(VERILATOR) --cc --exe --build -j 2 -Wall --top-module addleak_logic \

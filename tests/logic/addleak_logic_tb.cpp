@@ -10,8 +10,16 @@
 
 #include "verilated.h"
 #include "Vaddleak_logic.h"
+#include "addleak_bench.h"
 
 namespace {
+
+using addleak::FULL_SCALE;
+using addleak::Outputs;
+using addleak::Reference;
+using addleak::STUCK_CYCLES;
+using addleak::Tally;
+using addleak::window_length;
 
 // -----------------------------------------------------------------------------
 // Vector layout
@@ -27,105 +35,6 @@ constexpr unsigned OUT_VALID    = 24;
 constexpr unsigned OUT_CODE     = 12;
 constexpr unsigned OUT_COUNT    = 0;
 
-constexpr int STUCK_CYCLES   = 64;
-constexpr int FULL_SCALE     = 4095;
-constexpr int MESSAGES_SHOWN = 12;
-
-int window_length(bool range) { return range ? 2048 : 4096; }
-
-struct Outputs {
-    bool recharge = false;
-    bool range_q  = false;
-    bool valid    = false;
-    int  code     = 0;
-    int  count    = 0;
-};
-
-// -----------------------------------------------------------------------------
-// Reference model
-// -----------------------------------------------------------------------------
-// Written from the decimator's rules as a window tracker, not as a copy of
-// the RTL registers.
-class Reference {
-public:
-    void reset()
-    {
-        *this = Reference();
-    }
-
-    void sample(bool comp) { recharge_ = comp; }
-
-    // One rising edge of CLK with the RECHARGE of the cycle just ended.
-    void clock(bool range_pin_now)
-    {
-        const bool pulse = recharge_;
-
-        if (!window_open_) {
-            const bool after_gap = pulse && seen_gap_;
-            run_ = pulse ? run_ + 1 : 0;
-            if (pin_ != applied_) {
-                applied_ = pin_;
-                run_     = 0;
-            } else if (after_gap || run_ >= STUCK_CYCLES) {
-                window_open_ = true;
-                elapsed_     = 1;
-                pulses_      = 1;
-            }
-        } else {
-            pulses_ += pulse ? 1 : 0;
-            elapsed_ += 1;
-            if (pin_ != applied_) code_good_ = false;
-            if (elapsed_ == window_length(applied_)) {
-                code_    = pulses_ > FULL_SCALE ? FULL_SCALE : pulses_;
-                elapsed_ = 0;
-                pulses_  = 0;
-                if (pin_ != applied_) {
-                    applied_      = pin_;
-                    code_good_    = false;
-                    window_open_  = false;
-                    run_          = 0;
-                } else {
-                    code_good_ = true;
-                }
-            }
-        }
-
-        // The first edge after reset holds the sampler's reset value, not a
-        // decision, so it never counts as a cycle without a pulse.
-        seen_gap_   = !pulse && !first_edge_;
-        first_edge_ = false;
-        pin_        = range_pin_now;
-    }
-
-    Outputs outputs() const
-    {
-        Outputs out;
-        out.recharge = recharge_;
-        out.range_q  = applied_;
-        out.valid    = code_good_ && pin_ == applied_;
-        out.code     = code_;
-        out.count    = pulses_ > FULL_SCALE ? FULL_SCALE : pulses_;
-        return out;
-    }
-
-    bool window_open() const { return window_open_; }
-    int  elapsed() const { return elapsed_; }
-    bool applied() const { return applied_; }
-
-private:
-    bool recharge_    = false;
-    bool pin_         = false;
-    bool applied_     = false;
-    bool window_open_ = false;
-    bool seen_gap_    = false;
-    bool code_good_   = false;
-    bool first_edge_  = true;
-    int  run_         = 0;
-    int  elapsed_     = 0;
-    int  pulses_      = 0;
-    int  code_        = 0;
-};
-
 // -----------------------------------------------------------------------------
 // Testbench
 // -----------------------------------------------------------------------------
@@ -133,15 +42,14 @@ class Bench {
 public:
     // One evaluation with RST_N high first, so that the first reset is an
     // edge for the asynchronous reset.
-    Bench() : context_(new VerilatedContext), dut_(new Vaddleak_logic(context_.get()))
+    explicit Bench(Tally& tally)
+        : tally_(tally), context_(new VerilatedContext), dut_(new Vaddleak_logic(context_.get()))
     {
         rst_n_ = true;
         set_clocks(false, false);
     }
     ~Bench() { dut_->final(); }
 
-    long failures() const { return failures_; }
-    long checks() const { return checks_; }
     long cycle() const { return cycle_; }
     const Reference& reference() const { return reference_; }
 
@@ -194,8 +102,7 @@ public:
     // Directed expectation with a known answer.
     void expect(bool condition, const std::string& what)
     {
-        ++checks_;
-        if (!condition) fail(what);
+        if (!tally_.count(condition)) fail(what);
     }
 
 private:
@@ -225,32 +132,28 @@ private:
 
     void check(bool same, const char* phase, const char* name, int got, int want)
     {
-        ++checks_;
-        if (!same)
+        if (!tally_.count(same))
             fail(std::string(name) + " after " + phase + " is " + std::to_string(got)
                  + ", model " + std::to_string(want));
     }
 
     void fail(const std::string& what)
     {
-        if (failures_ < MESSAGES_SHOWN)
-            std::printf("FAIL case %s cycle %ld: %s\n", case_name.c_str(), cycle_, what.c_str());
-        ++failures_;
+        tally_.fail(case_name, cycle_, what);
     }
 
 public:
     std::string case_name;
 
 private:
+    Tally&                            tally_;
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vaddleak_logic>   dut_;
     Reference                         reference_;
-    bool  rst_n_    = false;
-    bool  comp_     = false;
-    bool  range_    = false;
-    long  cycle_    = 0;
-    long  failures_ = 0;
-    long  checks_   = 0;
+    bool  rst_n_ = false;
+    bool  comp_  = false;
+    bool  range_ = false;
+    long  cycle_ = 0;
 };
 
 // -----------------------------------------------------------------------------
@@ -408,8 +311,10 @@ void case_random(Bench& bench, std::mt19937& generator, int run)
 int main(int argc, char** argv)
 {
     Verilated::commandArgs(argc, argv);
-    Bench bench;
+    Tally        tally;
     std::mt19937 generator(20240601u);
+
+    Bench bench(tally);
 
     case_start_after_gap(bench);
     case_stuck_high(bench, false);
@@ -419,7 +324,7 @@ int main(int argc, char** argv)
     case_range_back_to_low(bench);
     for (int run = 0; run < 40; ++run) case_random(bench, generator, run);
 
-    std::printf("failures = %ld\n", bench.failures());
-    std::printf("checks = %ld\n", bench.checks());
+    std::printf("failures = %ld\n", tally.failures());
+    std::printf("checks = %ld\n", tally.checks());
     return 0;
 }
