@@ -111,6 +111,8 @@ private:
 // -----------------------------------------------------------------------------
 // Check tally
 // -----------------------------------------------------------------------------
+// Shared by the open-loop and closed-loop benches, so that the binary prints
+// one total of each.
 class Tally {
 public:
     static constexpr long MESSAGES_SHOWN = 12;
@@ -135,6 +137,9 @@ private:
     long failures_ = 0;
     long checks_   = 0;
 };
+
+// Closed-loop cases, in addleak_closed_loop_tb.cpp
+void run_closed_loop_cases(Tally& tally);
 
 }  // namespace addleak
 

@@ -324,6 +324,8 @@ int main(int argc, char** argv)
     case_range_back_to_low(bench);
     for (int run = 0; run < 40; ++run) case_random(bench, generator, run);
 
+    addleak::run_closed_loop_cases(tally);
+
     std::printf("failures = %ld\n", tally.failures());
     std::printf("checks = %ld\n", tally.checks());
     return 0;
