@@ -66,6 +66,11 @@ else
   echo "error: at_100k_db not measured"
 end
 
+* rejection curve for scripts/plots.py
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_curve.txt rejection
+
 tran 1n 3u
 let level_before = -1
 let kick_peak = -1
