@@ -18,7 +18,7 @@ DRAWN    := addleak_sense_diode addleak_reset_switch addleak_dac addleak_compara
 LVS_NETLISTS := $(DRAWN:%=build/lvs/%.spice)
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout pictures logic-build sim psr mc duty code-window crossings core model logic flow test clean
+.PHONY: all netlists layout pictures logic-build sim psr mc duty code-window crossings core model logic flow plots test clean
 
 all: netlists layout logic-build
 
@@ -133,6 +133,18 @@ flow:
 	@echo "make flow: the OpenROAD flow of the logic is not built yet"; exit 1
 
 logic: reset-test logic-bench flow
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+PLOTS_RUN ?= build/signoff/addleak
+PLOTS_OUT ?= doc/plots
+
+# code_transfer is left out until make model writes build/model/transfer.csv
+PLOTS     ?= node_dout_L node_dout_H estimate_error psrr
+
+plots:
+	$(PYTHON) scripts/plots.py --run $(PLOTS_RUN) --out $(PLOTS_OUT) --only $(PLOTS)
 
 # ------------------------------------------------------------------------------
 # Tests
