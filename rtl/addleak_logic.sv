@@ -1,5 +1,5 @@
 // =============================================================================
-// addleak_logic.sv   Sampler and decimator behind two vectors
+// addleak_logic.sv   Digital top behind two vectors
 // =============================================================================
 
 // The Verilator model orders its ports by its own rules, and d_cosim
@@ -31,21 +31,16 @@ module addleak_logic (
     assign {clk_s, rst_n, comp, clk, range} = inputs;
     assign outputs = {recharge, range_q, valid, code, count};
 
-    addleak_sampler sampler (
+    addleak_digital digital (
+        .clk      (clk),
         .clk_s    (clk_s),
         .rst_n    (rst_n),
         .comp     (comp),
-        .recharge (recharge)
-    );
-
-    addleak_decimator decimator (
-        .clk      (clk),
-        .rst_n    (rst_n),
         .range    (range),
         .recharge (recharge),
         .range_q  (range_q),
-        .code     (code),
         .valid    (valid),
+        .code     (code),
         .count    (count)
     );
 

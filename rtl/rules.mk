@@ -2,7 +2,8 @@
 # rules.mk   Logic build, Verilator bench and Icarus reset test
 # ==============================================================================
 
-LOGIC_RTL   := rtl/addleak_sampler.sv rtl/addleak_decimator.sv rtl/addleak_logic.sv
+LOGIC_RTL   := rtl/addleak_sampler.sv rtl/addleak_decimator.sv rtl/addleak_digital.sv \
+               rtl/addleak_logic.sv
 LOGIC_SO    := build/logic/addleak_logic.so
 LOGIC_TB    := build/logic/bench/addleak_logic_tb
 RESET_VVP   := build/logic/reset_test.vvp
