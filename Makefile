@@ -129,8 +129,9 @@ core: all
 model:
 	@echo "make model: the real-number model is not built yet"; exit 1
 
+# ORFS run of addleak_digital, then its timing at the slow and fast corners
 flow:
-	@echo "make flow: the OpenROAD flow of the logic is not built yet"; exit 1
+	@flow/run.sh
 
 logic: reset-test logic-bench flow
 
