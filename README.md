@@ -245,13 +245,15 @@ other targets are listed in the table below.
 | `make duty` | the DAC packet at 49, 50 and 51% clock duty in each range, outside CI |
 | `make code-window` | CODE over one whole range H window at fast and 125 C, at 1.62 V and 1.98 V, outside CI, about 40 minutes |
 | `make crossings` | each block's shortest bench at the crossings of the corners and the loop and dac bench on the crossed passive sections, outside CI, about 30 minutes |
-| `make logic` | Icarus reset test, Verilator testbench, then the OpenROAD flow (not built yet, so it fails) |
+| `make logic` | Icarus reset test, Verilator testbench, then the OpenROAD flow |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners (doc/flow.rst), about 90 s |
 | `make model` | not built yet; it says so and fails |
 
 ## 6 Tools
 
 The project needs ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus
-Verilog, Python 3 with pytest, the klayout Python module for the pictures
+Verilog, OpenROAD-flow-scripts at $FLOW_HOME with Yosys and OpenROAD, Python 3
+with pytest, the klayout Python module for the pictures
 ($PYTHON_EXE), the sky130A PDK under $PDK_ROOT, and
 `signoff`, the sign-off command of this machine. CI (`.ci/run`) builds
 everything from source, runs `make test`, prints signoff/pending and runs
@@ -280,7 +282,7 @@ range L count from 69 to 66 pulses, while 5 ns and 10 ns steps gave 69 and
 
 Every row that is not met, and every part of the specification that is not
 built yet, stands in signoff/pending with its figure or reason: the
-real-number model and its rows, the OpenROAD flow and its rows, the model's
+real-number model and its rows, the model's
 planted fault, V_REF's move before the decision (one attempt of three made),
 the misses that make crossings lists and the CI time. The attempts on the
 estimate over the corners, with the packet split by term, are in
