@@ -145,8 +145,9 @@ transfer: all
 	done; wait
 	$(PYTHON) scripts/transfer_table.py build/model/transfer_*/spec/transfer/*/transfer.csv
 
+# ORFS run of addleak_digital, then its timing at the slow and fast corners
 flow:
-	@echo "make flow: the OpenROAD flow of the logic is not built yet"; exit 1
+	@flow/run.sh
 
 logic: reset-test logic-bench flow
 
