@@ -18,7 +18,7 @@ DRAWN    := addleak_sense_diode addleak_reset_switch addleak_dac addleak_compara
 LVS_NETLISTS := $(DRAWN:%=build/lvs/%.spice)
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout pictures logic-build sim psr mc duty code-window crossings core model transfer logic flow plots test clean
+.PHONY: all netlists layout pictures logic-build sim psr mc duty code-window crossings core model transfer power logic flow plots test clean
 
 all: netlists layout logic-build
 
@@ -134,6 +134,11 @@ model:
 	mkdir -p build/model; \
 	$(SIGNOFF_SIM) model $$args --samples 0 --out build/model/count_$(RANGE) >build/model/count_$(RANGE).log 2>&1; \
 	$(PYTHON) scripts/sim_report.py --model build/model/count_$(RANGE) || { tail -5 build/model/count_$(RANGE).log; exit 1; }
+
+# each block's draw at typical, range H, 125 C, on the dac bench's pattern,
+# outside CI
+power: all
+	$(SIGNOFF_SIM) power --corner typical --at temp=125 --at range=1 --samples 0 --out build/sim/power | grep -v '^row '
 
 # the model's code against temperature in both ranges at every corner, with
 # the decimator's own windows, and its linearity, outside CI; about 6 minutes

@@ -138,8 +138,8 @@ def packet_terms(corner, range_bit, temp):
     }
 
 
-def release_term(corner, temp):
-    run = corner.deck("release_%g" % temp, "release.sp", temp=temp)
+def release_term(corner, range_bit, temp):
+    run = corner.deck("release_%s_%g" % ("LH"[range_bit], temp), "release.sp", temp=temp, params={"range": range_bit})
     figures = simulate(run)
     return take(figures, "release_mv", run) * 1e-3
 
@@ -240,7 +240,7 @@ def count_mode(folder, range_bit):
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         loop_future = pool.submit(loop_run, corner)
         leakage, c_node = node_terms(corner, temp)
-        release = release_term(corner, temp)
+        release = release_term(corner, range_bit, temp)
         packets = {bit: packet_terms(corner, bit, temp if bit == range_bit else ROW_TEMPS[bit]) for bit in (0, 1)}
         threshold = threshold_term(corner)
         loop_folder = loop_future.result()
@@ -289,7 +289,7 @@ def transfer_mode(folder, output):
         for temp in temps:
             if temp not in nodes:
                 nodes[temp] = node_terms(corner, temp)
-                releases[temp] = release_term(corner, temp)
+            releases[(range_bit, temp)] = release_term(corner, range_bit, temp)
     packets = {(bit, temp): packet_terms(corner, bit, temp) for bit, temps in DAC_TEMPS.items() for temp in temps}
 
     binary = build_model(folder)
@@ -306,7 +306,7 @@ def transfer_mode(folder, output):
                     term: interpolate(((low, packets[(bit, low)][term]), (high, packets[(bit, high)][term])), temp)
                     for term in ("q", "swing", "offset")
                 }
-            parameters, taus = model_parameters(corner, c_node, leakage, threshold, releases[temp], packet_now)
+            parameters, taus = model_parameters(corner, c_node, leakage, threshold, releases[(range_bit, temp)], packet_now)
             parameters["tau"] = taus[range_bit]
             window = 4096 if range_bit == 0 else 2048
             _, _, code = run_model(binary, parameters, leakage, range_bit, 16, until_valid=True)
