@@ -38,7 +38,9 @@ signoff/pending.
        the loop bench and the decimator alike
      - `make mc SEED=1` prints each sample's threshold_mv beside error_pct;
        mismatch_L and mismatch_H; Verilator case with RECHARGE high for 8
-       cycles after reset; tests/unit/test_loop_count.py
+       cycles after reset; tests/unit/test_loop_count.py; model runs with
+       thresholds of -19, 0 and +19 mV, each within one pulse of its charge
+       balance (tests/unit/test_model_offset.py)
    * - R3
      - a share that opens before RECHARGE settles delivers most of a packet
        on the previous decision (-44% in range L)
@@ -322,3 +324,84 @@ with the repair made and the part that now covers it.
        there
      - rows buffer_psrr_dc, buffer_psrr_100k and buffer_phase_margin at
        every corner; doc/failures/buffer-input-common-mode.rst
+
+5 Model, logic flow and planted faults
+--------------------------------------
+
+The cases below were met while the real-number model, its closed-loop
+testbench and the logic's flow were built. Each is entered with its fix and
+the part that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - the model started its node at V_REF as RST_N rose, while the reset
+       switch leaves the transistor node about 5 mV above it, so the model's
+       first window opened four cycles early and its count read +3.8% in
+       range L at typical
+     - medium
+     - the release bench measures the node against V_REF after the switch
+       opens, and the model starts from that step
+     - rows model_count_L and model_count_H at every corner;
+       doc/failures/model-release-step.rst
+   * - M2
+     - the other range's group was fitted from a dac run at the row's
+       temperature, where that range's RECHARGE pattern lets the node drift
+       by up to 0.4 V, so C_DAC came out wrong by up to 40%
+     - medium
+     - each group is fitted at its own range's upper temperature, where the
+       dac bench holds the node; the transfer interpolates only tau between
+       the two temperatures of a range
+     - model bench figures c_dac_l_ff and c_dac_h_ff at every corner
+   * - M3
+     - the model's node drooped across the end of reset from the last CLK
+       edge under reset, 3.5 mV low in range H at 125 C
+     - medium
+     - the node is set at the rise of RST_N
+     - closed-loop cases of the Verilator testbench, which check the node
+       after every cycle to 1 nV; doc/failures/model-reset-release-droop.rst
+   * - M4
+     - the stock flow's ABC step read no clock period from the constraint
+       file's text and would have run without a delay target
+     - low
+     - flow/config.mk sets ABC_CLOCK_PERIOD_IN_PS
+     - rows flow_setup_slack and flow_hold_slack; doc/flow.rst
+   * - M5
+     - RST_N's recovery was timed from the wrong CLK edge (-1350 ns)
+     - low
+     - RST_N's delay counts from CLK's fall
+     - row flow_setup_slack; doc/failures/flow-reset-recovery-edge.rst
+
+The planted faults are listed below. Each is a patch that signoff applies to
+a copy, and each says in its first lines that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 30
+
+   * - Patch
+     - Slip
+     - Row that fails
+   * - tests/faults/share-before-sample.patch
+     - the share opens before CLK_S has sampled COMP
+     - phases_stale_share
+   * - tests/faults/charge-without-delay.patch
+     - the timed charge starts before the bank reset ends
+     - phases_reset_before_charge
+   * - tests/faults/bank-resistor-double-length.patch
+     - R_BANK entered at twice its length, which doubles the model's
+       fitted tau and cuts the swing to about two thirds
+     - dac_swing_L
+   * - tests/faults/dac-l-unit-at-centre.patch
+     - the range L unit drawn at the array's centre (layout)
+     - dac_l_extra (addleak_dac)
+   * - tests/faults/logic-range-mid-window.patch
+     - RANGE applied in the middle of a window (logic)
+     - logic_bench_failures

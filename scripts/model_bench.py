@@ -292,22 +292,32 @@ def transfer_mode(folder, output):
             releases[(range_bit, temp)] = release_term(corner, range_bit, temp)
     packets = {(bit, temp): packet_terms(corner, bit, temp) for bit, temps in DAC_TEMPS.items() for temp in temps}
 
+    # The dac bench's pattern holds the node only at its range's upper
+    # temperature, so C_DAC is fitted there. The swing is good at both, and
+    # tau follows the resistor between them.
+    span = corner.vri * (LADDER_PRE - LADDER_REF)
+    c_dacs, tau_points = {}, {}
+    for bit, (low, high) in DAC_TEMPS.items():
+        c_node_high = nodes[high][1]
+        c_dacs[bit], tau_high = fit_packet(packets[(bit, high)], c_node_high, span)
+        tau_low = -LOW_PHASE_S / math.log(1.0 - packets[(bit, low)]["swing"] / span)
+        tau_points[bit] = ((low, tau_low), (high, tau_high))
+
     binary = build_model(folder)
     rows = []
     for range_bit, temps in TRANSFER_TEMPS.items():
         for temp in temps:
             leakage, c_node = nodes[temp]
-            # both groups' packets at this temperature, each interpolated
-            # between its range's two dac runs
-            packet_now = {}
-            for bit in (0, 1):
-                low, high = DAC_TEMPS[bit]
-                packet_now[bit] = {
-                    term: interpolate(((low, packets[(bit, low)][term]), (high, packets[(bit, high)][term])), temp)
-                    for term in ("q", "swing", "offset")
-                }
-            parameters, taus = model_parameters(corner, c_node, leakage, threshold, releases[(range_bit, temp)], packet_now)
-            parameters["tau"] = taus[range_bit]
+            parameters = {
+                "c_node": c_node,
+                "release_step": releases[(range_bit, temp)] + leakage / c_node * RELEASE_READ_S,
+                "v_ref": corner.vri * LADDER_REF,
+                "v_pre": corner.vri * LADDER_PRE,
+                "threshold": threshold,
+                "c_dac_l": c_dacs[0],
+                "c_dac_h": c_dacs[1],
+                "tau": interpolate(tau_points[range_bit], temp),
+            }
             window = 4096 if range_bit == 0 else 2048
             _, _, code = run_model(binary, parameters, leakage, range_bit, 16, until_valid=True)
             ideal = leakage * window / (k.Q_NOM_FC[range_bit] * 1e-15 * k.F_CLK_HZ)

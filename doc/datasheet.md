@@ -1,0 +1,249 @@
+# Addleak leakage-based thermal sensor, SKY130
+
+Addleak is a thermal sensor IP for hot-spot monitoring on SKY130 (sky130A).
+A reverse-biased N+ to P-well diode leaks a current that rises about tenfold
+every 30 C and discharges the diode's own junction capacitance. That node is
+the integrator of a first-order delta-sigma loop, and a 12-bit code counts
+the loop's recharge pulses over a fixed window. Two ranges cover 40 to 85 C
+and 80 to 125 C.
+
+Every figure below names the run that made it and whether it comes from the
+real-number model (model), from schematics (schematic) or from the drawn
+core's extracted netlists (extracted). The drawn core is the sense diode,
+the reset switch, the DAC and the comparator. The other analog blocks are
+simulated from their schematics with junction areas and estimated wire
+loads.
+
+## 1 Principle
+
+The node is reset to V_REF and then droops at I_D / C_INT. A buffer copies
+it to a clocked comparator, which compares it with V_REF on every rising
+edge of CLK. When the node has fallen below V_REF, the sampler sets
+RECHARGE, and a charge-sharing DAC of MIM units dumps a packet Q into the
+node in the same cycle. The pulse density is then I_D / (Q f_CLK), and a
+window of N_W cycles that holds N pulses gives the estimate
+
+    I_EST = N Q_NOM f_CLK / N_W
+
+The packet is timed, not just precharged. While CLK is low, the selected
+DAC group charges together with a bank of 316 units of the DAC's own
+geometry through R_BANK (res_high_po), from V_REF toward V_PRE, so that
+
+    Q = C_DAC C_INT / (C_DAC + C_INT) (V_PRE - V_REF) (1 - exp(-T / (R_BANK C)))
+
+with T the clock's low phase. The kit's passive corners move R and C
+together, so the shorter or longer charge largely cancels the packet's move
+with C_DAC. The bank and the group are reset to V_REF on every cycle, so no
+packet depends on the cycles before it. The loop settles at its own
+threshold, and every window opens at the first RECHARGE that follows a cycle
+without one, so the threshold's offset acts only through the swing.
+
+The principle of a diode discharging its own capacitance inside a
+delta-sigma loop follows *Integrated Temperature Sensors in Deep Sub-Micron
+CMOS Technologies* (G. R. Chowdhury, 2014), Chapter 6.
+
+## 2 Block diagram
+
+The signal path is shown below. Every analog block is an xschem leaf cell
+under cells/, the analog top is SPICE (spice/addleak_analog.spice), and the
+logic is SystemVerilog under rtl/.
+
+    VRI --[ladder]--+-- V_PRE tap --[CHG]--[R_BANK]--[bank]--[precharge]--[DAC 1 or 16 units]--[share]--+
+                    |                          |                                 |                      |
+                    +-- V_REF ------------[bank reset]-----------------------[top-plate reset]          |
+                    |     |                                                                              |
+                    |     +------[PMOS reset switch]---------------------------------------------- NODE (diode K)
+                    |                                                                                    |
+                    |                                 [two-stage Miller buffer] <------------------------+
+                    |                                            | V_BUF
+                    +-------------------------------->[StrongARM + NOR latch]--> COMP
+    CLK --[phase_gen]--> CLK_S, CHG_B, SH_L, SH_H, RST_BANK_B, RST_DAC_B, RST_B
+                                                      [sampler DFF] --> RECHARGE = DOUT
+                                                      [decimator]  --> CODE[11:0], VALID
+
+The blocks are listed in the table below.
+
+| Block | View | Content |
+|---|---|---|
+| addleak_sense_diode | xschem, drawn | diode_pw2nd_05v5, 50 um by 50 um, P+ guard ring |
+| addleak_reset_switch | xschem, drawn | pfet_01v8_lvt, n-well on a filtered copy of V_REF |
+| addleak_dac | xschem, drawn | 1 unit (range L) and 15 more (range H) of 1.65 um MIM, 4 by 4 in a ring of dummies |
+| addleak_comparator | xschem, drawn | StrongARM with a common-centroid input quad and an SR latch |
+| addleak_bank | xschem | 316 MIM units of the DAC's geometry, R_BANK of res_high_po 0.35 um by 360 um |
+| addleak_ladder | xschem | 30 res_high_po units, taps at 29/30 (V_PRE) and 11/30 (V_REF) of VRI |
+| addleak_buffer | xschem | two-stage Miller amplifier in unity gain, pfet_01v8_lvt input pair |
+| addleak_bias | xschem | constant-gm reference with a start-up that turns off |
+| addleak_phase_gen | xschem | CLK_S, the share, the resets and CHG_B (CLK low through inverters) |
+| addleak_sampler, addleak_decimator | SystemVerilog | RECHARGE flip-flop; windowed pulse counter with range control |
+
+## 3 Pins
+
+The IP's pins are listed below. The packet follows the clock's low phase,
+so the clock's duty and frequency are requirements on the user.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VRI | input | reference, 1.50 V; feeds the ladder and the bank's and DAC's switch drivers |
+| CLK | input | 500 kHz +/- 1%, 50 +/- 0.5% duty |
+| RST_N | input | active low; closes the reset switch and clears the logic |
+| RANGE | input | 0 selects range L, 1 selects range H; applied at a window boundary |
+| DOUT | output | RECHARGE, the loop's bitstream |
+| CODE[11:0] | output | pulses in the last window (4096 cycles in range L, 2048 in range H), saturating at 4095 |
+| VALID | output | CODE belongs to a whole window of the selected range |
+
+`make duty` (typical, drawn core extracted, commit cb0c94c) moved the packet
+by +0.72% and -1.22% at 49% and 51% duty in range L and by +0.40% and -0.43%
+in range H. The estimate moves by about 1% for 1% of duty, and by about -9%
+at 400 kHz, which sets the limits above.
+
+## 4 Operating conditions
+
+The conditions below are those of the sign-off corners.
+
+| Quantity | Value |
+|---|---|
+| Supply VDD | 1.62 V (slow), 1.80 V (typical), 1.98 V (fast) |
+| Temperature | 40 to 125 C; range L 40 to 85 C, range H 80 to 125 C |
+| Process corners | tt; ss with res and cap high; ff with res and cap low |
+| VRI | 1.50 V through 100 Ohm |
+| V_PRE, V_REF | 1.45 V and 0.55 V |
+| f_CLK | 500 kHz |
+| Q_NOM | 8.149 fC (range L), 78.65 fC (range H), extracted |
+
+Q_NOM is the mean charge into the node per pulse in the dac bench at typical
+(range L at 85 C, range H at 125 C) with the drawn cells extracted. It is a
+design constant and is never refit for a corner or a sample.
+
+## 5 Results
+
+<!-- results: generated by scripts/results_table.py from a sign-off run; do not edit by hand -->
+
+<!-- results end -->
+
+## 6 Code transfer
+
+<!-- transfer: generated by scripts/transfer_table.py from make transfer; do not edit by hand -->
+
+Every figure of this section comes from the real-number model, fitted at each corner from that corner's block benches (drawn core extracted, other blocks schematic), with the sampler and the decimator as RTL. Each code is the first whole window after reset (4096 cycles in range L, 2048 in range H), and the ideal code is the node's leakage over the window divided by Q_NOM f_CLK. The run is `make transfer` at commit 7ad166b on 2026-12-22.
+
+Range L gives the codes below, beside the ideal code at typical.
+
+| Temp (C) | Leakage (nA) | Ideal | Typical | Slow | Fast |
+|---|---|---|---|---|---|
+| 40 | 0.02389 | 24.0 | 24 | 25 | 24 |
+| 45 | 0.03692 | 37.1 | 37 | 39 | 37 |
+| 50 | 0.05765 | 58.0 | 57 | 61 | 57 |
+| 55 | 0.09017 | 90.6 | 89 | 95 | 89 |
+| 60 | 0.1405 | 141.3 | 139 | 148 | 138 |
+| 65 | 0.2176 | 218.7 | 216 | 229 | 214 |
+| 70 | 0.334 | 335.8 | 331 | 351 | 329 |
+| 75 | 0.5082 | 510.8 | 504 | 535 | 500 |
+| 80 | 0.7658 | 769.9 | 760 | 807 | 754 |
+| 85 | 1.143 | 1149.2 | 1136 | 1206 | 1126 |
+
+Range H gives the codes below, beside the ideal code at typical.
+
+| Temp (C) | Leakage (nA) | Ideal | Typical | Slow | Fast |
+|---|---|---|---|---|---|
+| 80 | 0.7658 | 39.9 | 40 | 40 | 41 |
+| 85 | 1.143 | 59.5 | 59 | 59 | 61 |
+| 90 | 1.691 | 88.0 | 87 | 87 | 90 |
+| 95 | 2.477 | 129.0 | 127 | 127 | 132 |
+| 100 | 3.599 | 187.4 | 185 | 185 | 191 |
+| 105 | 5.183 | 269.9 | 266 | 266 | 275 |
+| 110 | 7.405 | 385.6 | 380 | 380 | 392 |
+| 115 | 10.5 | 546.6 | 537 | 538 | 555 |
+| 120 | 14.76 | 768.9 | 755 | 755 | 778 |
+| 125 | 20.62 | 1073.9 | 1048 | 1051 | 1082 |
+
+A straight line fitted to CODE against the node's leakage gives the linearity below. Gain is the line's slope against the ideal one, INL the largest departure of a code from the line, and the worst error the largest departure of a code from its ideal code.
+
+| Range | Corner | Gain (%) | Offset (codes) | INL (codes) | Worst error (%) |
+|---|---|---|---|---|---|
+| L | typical | -1.16 | -0.3 | 0.7 | -1.81 |
+| L | slow | +4.92 | -0.3 | 1.0 | +5.24 |
+| L | fast | -2.05 | +0.1 | 0.5 | -2.31 |
+| H | typical | -2.31 | +1.7 | 2.7 | -2.41 |
+| H | slow | -2.09 | +1.4 | 1.7 | -2.13 |
+| H | fast | +0.79 | +2.0 | 2.3 | +2.81 |
+
+<!-- transfer end -->
+
+The code against temperature is plotted in doc/plots/code_transfer.png.
+
+## 7 Power
+
+The analog part's draw by block was measured by `make power` (typical,
+range H, 125 C, on the dac bench's RECHARGE pattern, drawn core extracted),
+and the logic's by the OpenROAD flow (`make flow`, typical Liberty, CLK at
+500 kHz). The table below gives both.
+
+<!-- power: typed from the runs named in the sentence above -->
+
+| Block | Supply | Power |
+|---|---|---|
+| Bias and buffer | VDD | 29.5 uW |
+| Ladder and bank | VRI | 22.5 uW |
+| Phase generator | VDD | 6.39 uW |
+| Comparator | VDD | 0.26 uW |
+| Switch drivers of the bank and DAC | VRI | 0.15 uW |
+| Reset switch, bank and DAC wells | VDD | under 0.01 uW |
+| Analog total | | 58.8 uW |
+| Logic (flow) | VDD | 2.26 uW |
+
+The loop bench's own figure at the same corner is power_H in Section 5,
+which counts VDD and VRI at their pins. The logic runs in d_cosim and draws
+nothing from VDD in ngspice, so its figure comes from the flow.
+
+## 8 Area
+
+The drawn cells' areas come from signoff's LVS of `make core`, and the
+logic's from the flow (doc/flow.rst, commit 273d572). The blocks that are
+not drawn have no area yet.
+
+| Block | Area | Note |
+|---|---|---|
+| addleak_sense_diode | 2644 um2 | extracted |
+| addleak_reset_switch | 2386 um2 | extracted |
+| addleak_dac | 723 um2 | extracted |
+| addleak_comparator | 1765 um2 | extracted |
+| Logic, standard cells | 2908 um2 | 308 cells of sky130_fd_sc_hd, 80 um by 80 um die |
+
+## 9 Figures
+
+The plots below are generated by scripts/plots.py (`make plots`, and
+`make transfer` for the code transfer). doc/plots/README.rst names the run
+behind each one.
+
+| Figure | Content | Source |
+|---|---|---|
+| doc/plots/node_dout_L.png | node less V_REF and DOUT over a few cycles, range L, 85 C | extracted |
+| doc/plots/node_dout_H.png | the same in range H, 125 C | extracted |
+| doc/plots/estimate_error.png | estimate error at each corner, both ranges | extracted |
+| doc/plots/psrr.png | buffer PSRR from VDD against frequency | extracted comparator, buffer schematic |
+| doc/plots/code_transfer.png | CODE against temperature per range and corner | model |
+| doc/addleak_sense_diode.png, doc/addleak_reset_switch.png, doc/addleak_dac.png, doc/addleak_comparator.png | drawn cells | layout |
+
+## 10 Known limits
+
+The kit's crossed passive sections, res high with cap low and the reverse,
+cannot be cancelled by any R-C network. `make crossings` (doc/crossings.rst)
+reads +12.7% and -12.3% in range H there against the 10% limit, and +6.1%
+and -8.8% in range L. The same run finds CLK_S 144.7 ns after CLK at fast,
+125 C and 1.62 V and 262.8 ns after it at ff with res and cap high, against
+150 to 200 ns, and V_REF still 1.29 mV off in the last 100 ns of the bank
+reset at ff with res and cap high, against 1 mV. The sampler and the share
+kept their order in every case. A two-point trim would remove the crossed
+sections' error.
+
+V_REF moves 138 to 173 uV over the last 200 ns before each decision,
+against 100 uV, because the timed charge draws from the V_PRE tap through
+the whole low phase and the shared ladder carries part of that onto V_REF.
+The move is the same in every cycle. One attempt of three is recorded.
+
+At 40 C the diode leaks about 20 pA, so a 200-cycle run from reset often
+holds no pulse and the estimate at 40 C is not judged on transistors. The
+decimator's 4096-cycle window resolves the cold end (Section 6).
+
+Each of these stands in signoff/pending with its figure.
