@@ -11,10 +11,10 @@ C {iopin.sym} 240 -120 0 0 {name=p3 lab=VREF}
 C {iopin.sym} 360 -120 0 0 {name=p4 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 100 0 0 {name=R1 W=1 L=8.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 70 0 1 {name=l1 sig_type=std_logic lab=VRI}
-C {lab_pin.sym} 0 130 0 1 {name=l2 sig_type=std_logic lab=VPRE}
+C {lab_pin.sym} 0 130 0 1 {name=l2 sig_type=std_logic lab=a0}
 C {lab_pin.sym} -20 100 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 420 100 0 0 {name=R2 W=1 L=8.8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 420 70 0 1 {name=l4 sig_type=std_logic lab=VPRE}
+C {lab_pin.sym} 420 70 0 1 {name=l4 sig_type=std_logic lab=a0}
 C {lab_pin.sym} 420 130 0 1 {name=l5 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 400 100 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 840 100 0 0 {name=R3 W=1 L=8.8 model=res_high_po spiceprefix=X mult=1}
@@ -129,7 +129,7 @@ C {sky130_fd_pr/res_high_po.sym} 2100 1140 0 0 {name=R30 W=1 L=8.8 model=res_hig
 C {lab_pin.sym} 2100 1110 0 1 {name=l88 sig_type=std_logic lab=b10}
 C {lab_pin.sym} 2100 1170 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 1140 0 0 {name=l90 sig_type=std_logic lab=VSS}
-T {identical 3.2 kOhm units, 1 : 18 : 11, so V_PRE is 29/30 and V_REF 11/30 of VRI at 15.6 uA; the low tap resistance lets V_REF recover from a bank reset within the high phase} 60 -60 0 0 0.2 0.2 {}
+T {V_REF string: identical 3.2 kOhm units, 19 : 11, so V_REF is 11/30 of VRI at 15.6 uA; the low tap resistance lets V_REF recover from a bank reset within the high phase} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=C1 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 1 {name=l91 sig_type=std_logic lab=VPRE}
 C {lab_pin.sym} 0 1430 0 1 {name=l92 sig_type=std_logic lab=VSS}
@@ -140,3 +140,124 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1400 0 0 {name=C3 model=cap_mim_m3_1 W=16 
 C {lab_pin.sym} 840 1370 0 1 {name=l95 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 840 1430 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {2.1 pF on V_PRE; 0.5 pF on V_REF, so that V_REF settles from each bank reset within the high phase, comparator filter included} 60 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=RP1 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1570 0 1 {name=l200 sig_type=std_logic lab=VRI}
+C {lab_pin.sym} 0 1630 0 1 {name=l201 sig_type=std_logic lab=VPRE}
+C {lab_pin.sym} -20 1600 0 0 {name=l202 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 420 1600 0 0 {name=RP2 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 420 1570 0 1 {name=l203 sig_type=std_logic lab=VPRE}
+C {lab_pin.sym} 420 1630 0 1 {name=l204 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 400 1600 0 0 {name=l205 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 840 1600 0 0 {name=RP3 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 1570 0 1 {name=l206 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 840 1630 0 1 {name=l207 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 820 1600 0 0 {name=l208 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1260 1600 0 0 {name=RP4 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 1570 0 1 {name=l209 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 1260 1630 0 1 {name=l210 sig_type=std_logic lab=p3}
+C {lab_pin.sym} 1240 1600 0 0 {name=l211 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1680 1600 0 0 {name=RP5 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 1570 0 1 {name=l212 sig_type=std_logic lab=p3}
+C {lab_pin.sym} 1680 1630 0 1 {name=l213 sig_type=std_logic lab=p4}
+C {lab_pin.sym} 1660 1600 0 0 {name=l214 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2100 1600 0 0 {name=RP6 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 1570 0 1 {name=l215 sig_type=std_logic lab=p4}
+C {lab_pin.sym} 2100 1630 0 1 {name=l216 sig_type=std_logic lab=p5}
+C {lab_pin.sym} 2080 1600 0 0 {name=l217 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 1860 0 0 {name=RP7 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1830 0 1 {name=l218 sig_type=std_logic lab=p5}
+C {lab_pin.sym} 0 1890 0 1 {name=l219 sig_type=std_logic lab=p6}
+C {lab_pin.sym} -20 1860 0 0 {name=l220 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 420 1860 0 0 {name=RP8 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 420 1830 0 1 {name=l221 sig_type=std_logic lab=p6}
+C {lab_pin.sym} 420 1890 0 1 {name=l222 sig_type=std_logic lab=p7}
+C {lab_pin.sym} 400 1860 0 0 {name=l223 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 840 1860 0 0 {name=RP9 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 1830 0 1 {name=l224 sig_type=std_logic lab=p7}
+C {lab_pin.sym} 840 1890 0 1 {name=l225 sig_type=std_logic lab=p8}
+C {lab_pin.sym} 820 1860 0 0 {name=l226 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1260 1860 0 0 {name=RP10 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 1830 0 1 {name=l227 sig_type=std_logic lab=p8}
+C {lab_pin.sym} 1260 1890 0 1 {name=l228 sig_type=std_logic lab=p9}
+C {lab_pin.sym} 1240 1860 0 0 {name=l229 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1680 1860 0 0 {name=RP11 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 1830 0 1 {name=l230 sig_type=std_logic lab=p9}
+C {lab_pin.sym} 1680 1890 0 1 {name=l231 sig_type=std_logic lab=p10}
+C {lab_pin.sym} 1660 1860 0 0 {name=l232 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2100 1860 0 0 {name=RP12 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 1830 0 1 {name=l233 sig_type=std_logic lab=p10}
+C {lab_pin.sym} 2100 1890 0 1 {name=l234 sig_type=std_logic lab=p11}
+C {lab_pin.sym} 2080 1860 0 0 {name=l235 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 2120 0 0 {name=RP13 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2090 0 1 {name=l236 sig_type=std_logic lab=p11}
+C {lab_pin.sym} 0 2150 0 1 {name=l237 sig_type=std_logic lab=p12}
+C {lab_pin.sym} -20 2120 0 0 {name=l238 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 420 2120 0 0 {name=RP14 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 420 2090 0 1 {name=l239 sig_type=std_logic lab=p12}
+C {lab_pin.sym} 420 2150 0 1 {name=l240 sig_type=std_logic lab=p13}
+C {lab_pin.sym} 400 2120 0 0 {name=l241 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 840 2120 0 0 {name=RP15 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 2090 0 1 {name=l242 sig_type=std_logic lab=p13}
+C {lab_pin.sym} 840 2150 0 1 {name=l243 sig_type=std_logic lab=p14}
+C {lab_pin.sym} 820 2120 0 0 {name=l244 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1260 2120 0 0 {name=RP16 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 2090 0 1 {name=l245 sig_type=std_logic lab=p14}
+C {lab_pin.sym} 1260 2150 0 1 {name=l246 sig_type=std_logic lab=p15}
+C {lab_pin.sym} 1240 2120 0 0 {name=l247 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1680 2120 0 0 {name=RP17 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 2090 0 1 {name=l248 sig_type=std_logic lab=p15}
+C {lab_pin.sym} 1680 2150 0 1 {name=l249 sig_type=std_logic lab=p16}
+C {lab_pin.sym} 1660 2120 0 0 {name=l250 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2100 2120 0 0 {name=RP18 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 2090 0 1 {name=l251 sig_type=std_logic lab=p16}
+C {lab_pin.sym} 2100 2150 0 1 {name=l252 sig_type=std_logic lab=p17}
+C {lab_pin.sym} 2080 2120 0 0 {name=l253 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 2380 0 0 {name=RP19 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2350 0 1 {name=l254 sig_type=std_logic lab=p17}
+C {lab_pin.sym} 0 2410 0 1 {name=l255 sig_type=std_logic lab=p18}
+C {lab_pin.sym} -20 2380 0 0 {name=l256 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 420 2380 0 0 {name=RP20 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 420 2350 0 1 {name=l257 sig_type=std_logic lab=p18}
+C {lab_pin.sym} 420 2410 0 1 {name=l258 sig_type=std_logic lab=p19}
+C {lab_pin.sym} 400 2380 0 0 {name=l259 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 840 2380 0 0 {name=RP21 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 2350 0 1 {name=l260 sig_type=std_logic lab=p19}
+C {lab_pin.sym} 840 2410 0 1 {name=l261 sig_type=std_logic lab=p20}
+C {lab_pin.sym} 820 2380 0 0 {name=l262 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1260 2380 0 0 {name=RP22 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 2350 0 1 {name=l263 sig_type=std_logic lab=p20}
+C {lab_pin.sym} 1260 2410 0 1 {name=l264 sig_type=std_logic lab=p21}
+C {lab_pin.sym} 1240 2380 0 0 {name=l265 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1680 2380 0 0 {name=RP23 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 2350 0 1 {name=l266 sig_type=std_logic lab=p21}
+C {lab_pin.sym} 1680 2410 0 1 {name=l267 sig_type=std_logic lab=p22}
+C {lab_pin.sym} 1660 2380 0 0 {name=l268 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2100 2380 0 0 {name=RP24 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 2350 0 1 {name=l269 sig_type=std_logic lab=p22}
+C {lab_pin.sym} 2100 2410 0 1 {name=l270 sig_type=std_logic lab=p23}
+C {lab_pin.sym} 2080 2380 0 0 {name=l271 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 2640 0 0 {name=RP25 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2610 0 1 {name=l272 sig_type=std_logic lab=p23}
+C {lab_pin.sym} 0 2670 0 1 {name=l273 sig_type=std_logic lab=p24}
+C {lab_pin.sym} -20 2640 0 0 {name=l274 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 420 2640 0 0 {name=RP26 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 420 2610 0 1 {name=l275 sig_type=std_logic lab=p24}
+C {lab_pin.sym} 420 2670 0 1 {name=l276 sig_type=std_logic lab=p25}
+C {lab_pin.sym} 400 2640 0 0 {name=l277 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 840 2640 0 0 {name=RP27 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 2610 0 1 {name=l278 sig_type=std_logic lab=p25}
+C {lab_pin.sym} 840 2670 0 1 {name=l279 sig_type=std_logic lab=p26}
+C {lab_pin.sym} 820 2640 0 0 {name=l280 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1260 2640 0 0 {name=RP28 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 2610 0 1 {name=l281 sig_type=std_logic lab=p26}
+C {lab_pin.sym} 1260 2670 0 1 {name=l282 sig_type=std_logic lab=p27}
+C {lab_pin.sym} 1240 2640 0 0 {name=l283 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1680 2640 0 0 {name=RP29 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 2610 0 1 {name=l284 sig_type=std_logic lab=p27}
+C {lab_pin.sym} 1680 2670 0 1 {name=l285 sig_type=std_logic lab=p28}
+C {lab_pin.sym} 1660 2640 0 0 {name=l286 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2100 2640 0 0 {name=RP30 W=1 L=35.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 2610 0 1 {name=l287 sig_type=std_logic lab=p28}
+C {lab_pin.sym} 2100 2670 0 1 {name=l288 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2080 2640 0 0 {name=l289 sig_type=std_logic lab=VSS}
+T {V_PRE string of its own, 1 : 29 units of 12.8 kOhm at 3.9 uA, so that the bank's charge current no longer moves V_REF before the decision} 60 1540 0 0 0.2 0.2 {}

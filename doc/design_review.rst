@@ -256,14 +256,14 @@ with the repair made and the part that now covers it.
        CLK_S) land on V_REF; the reset switch couples the step into the
        node, and the timed charge still loads the ladder at the decision
      - medium
-     - the reset switch's n-well sits on a filtered copy of VREF (400 kOhm,
-       1.8 pF), so the node now leaves its droop line by at most 0.47 mV;
-       V_REF still moves 138 to 173 uV over the last 200 ns before the
-       decision, with the cause and the next candidates in
-       doc/failures/loop-reference-kick.rst
-     - rows loop_node_edge_L and loop_node_edge_H, met; rows
-       loop_vref_rise_L and loop_vref_rise_H, unmet after one attempt and
-       listed in signoff/pending
+     - the reset switch's n-well sits on a filtered copy of VREF (800 kOhm,
+       1.8 pF), so the node leaves its droop line by at most 0.47 mV; V_PRE
+       has a resistor string of its own, so the timed charge no longer
+       loads the V_REF string, and V_REF moves 27 to 39 uV over the last
+       200 ns before the decision (three attempts, in
+       doc/failures/loop-reference-kick.rst)
+     - rows loop_node_edge_L, loop_node_edge_H, loop_vref_rise_L and
+       loop_vref_rise_H at every corner
    * - K2
      - the dac and supply rows did not reach both ends of the temperature
        range

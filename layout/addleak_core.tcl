@@ -236,12 +236,12 @@ proc draw_sense_diode {} {
 # Reset switch
 # ------------------------------------------------------------------------------
 # Four 5 um fingers of pfet_01v8_lvt, L 0.35. The n-well ring is VWELL, a
-# copy of VREF through 400 kOhm and a 30 um MIM, so the bank's kick on VREF
+# copy of VREF through 800 kOhm and a 30 um MIM, so the bank's kick on VREF
 # does not reach NODE through the drain junctions.
 proc draw_reset_switch {} {
     load addleak_reset_switch -force
     device sky130_fd_pr__pfet_01v8_lvt    m1 0  0 w 5 l 0.35 nf 4 topc 0
-    device sky130_fd_pr__res_high_po_0p35 rw 6  0 l 48.75 nx 8 snake 1
+    device sky130_fd_pr__res_high_po_0p35 rw 6  0 l 97.5 nx 8 snake 1
     device sky130_fd_pr__cap_mim_m3_1     cw 15 0 w 30 l 30
 
     # gate pads

@@ -5,7 +5,7 @@
 """Writes benches/q_nom.spice, Q_NOM for the decks, and
 benches/dac_pattern.spice: first-order pulse sequences from reset at
 each range's density at its upper temperature, the diode's leakage over
-Q_NOM f_CLK. Each range measures over the number of cycles, 90 to 100, whose
+Q_NOM f_CLK. Each range measures over the number of cycles, 80 to 100, whose
 whole pulse count comes closest to that density, because one range H pulse
 moves the node by about 28 mV."""
 
@@ -30,7 +30,7 @@ LEAKAGE_NA = {0: 1.134, 1: 20.48}
 def window(range_bit):
     """Cycles and pulses of the measured window."""
     density = LEAKAGE_NA[range_bit] * 1e-9 / (k.Q_NOM_FC[range_bit] * 1e-15 * k.F_CLK_HZ)
-    cycles = min(range(CYCLES - 10, CYCLES + 1), key=lambda length: abs(density * length - round(density * length)))
+    cycles = min(range(CYCLES - 20, CYCLES + 1), key=lambda length: abs(density * length - round(density * length)))
     return cycles, int(round(density * cycles))
 
 

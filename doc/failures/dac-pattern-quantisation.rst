@@ -14,3 +14,9 @@ diode's leakage, and measures each range over the number of cycles between
 in 97 cycles in range L, 50 in 96 in range H). The node now drifts 0.0 mV
 and 0.7 mV at typical on the extracted DAC. Rows dac_node_drift_L and
 dac_node_drift_H cover it.
+
+When V_PRE moved to a string of its own, Q_NOM fell by about 1%, and the
+closest window between 90 and 100 cycles in range H left the node drifting
+-4.9 mV. The search now runs from 80 to 100 cycles, which gives 27 pulses in
+96 cycles in range L and 50 in 95 in range H, and a drift of -0.1 mV in
+both ranges at typical.

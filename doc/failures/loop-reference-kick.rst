@@ -43,3 +43,25 @@ larger capacitor on V_REF alone cannot remove it without slowing the reset's
 settling. The candidates for a second attempt are a buffer on V_PRE, so that
 the charge current no longer flows in the ladder, and a bank reset to VSS
 with T/(R C) near 2, which also takes the reset's kick off V_REF.
+
+Attempt 2: V_PRE got a resistor string of its own from VRI, 30 res_high_po
+units of 12.8 kOhm (1 : 29, 3.9 uA), and the V_REF string kept its 30 units
+of 3.2 kOhm, so the ladder draws 19.5 uA. The bank's charge current now
+reaches V_REF only through VRI's own source resistance. The packet fell by
+1.3% (range L) and 0.5% (range H), because the V_PRE tap's resistance adds
+to R_BANK, so Q_NOM was taken again from the dac bench. With the drawn core
+extracted, V_REF's move fell to 80 uV at typical in range L, 52 and 58 uV at
+fast and 105 uV at slow in range H. What was left decays with about 0.4 us:
+the well filter of the reset switch takes some of each bank reset's kick and
+gives it back to V_REF through its resistor through the whole cycle.
+
+Attempt 3: the well filter's resistor was doubled to 0.35 um by 780 um
+(about 800 kOhm, the layout's snake of eight segments made 97.5 um long),
+which halves the charge that the well takes from a kick and spreads its
+return over twice the time. On the schematics at slow in range H this took
+V_REF's move from 103 uV to 36 uV. With the drawn core extracted, V_REF now
+moves 32 and 33 uV at typical, 37 and 39 uV at slow and 27 and 28 uV at fast
+(range L and range H), and the node's departure from its droop line stays
+at 0.30 to 0.46 mV. Rows loop_vref_rise_L and loop_vref_rise_H are met. The
+reset switch grew from 2386 um2 to 4684 um2, most of it the taller
+resistor.

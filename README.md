@@ -58,11 +58,11 @@ The operating point is listed in the table below.
 | Quantity | Value |
 |---|---|
 | VRI, V_PRE tap, V_REF | 1.50 V, 29/30 and 11/30 of VRI (1.45 V and 0.55 V) |
-| Ladder | 30 res_high_po units of 3.2 kOhm, 15.6 uA from VRI |
+| Ladder | two res_high_po strings from VRI: V_REF from 30 units of 3.2 kOhm (15.6 uA), V_PRE from 30 units of 12.8 kOhm (3.9 uA) |
 | Bank | 316 cap_mim_m3_1 units of 1.65 um, about 2 pF |
 | R_BANK | res_high_po, 0.35 um by 360 um, T/(R C) about 1.3 at typical |
 | DAC | 1 unit (range L) or 16 units (range H) of the same geometry, drawn |
-| Q_NOM | 8.149 fC (range L), 78.65 fC (range H), extracted |
+| Q_NOM | 8.062 fC (range L), 77.81 fC (range H), extracted |
 | f_CLK | 500 kHz |
 
 The DAC's and the bank's switch drivers run from VRI, so that no gate swing

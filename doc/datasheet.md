@@ -66,11 +66,11 @@ The blocks are listed in the table below.
 | Block | View | Content |
 |---|---|---|
 | addleak_sense_diode | xschem, drawn | diode_pw2nd_05v5, 50 um by 50 um, P+ guard ring |
-| addleak_reset_switch | xschem, drawn | pfet_01v8_lvt, n-well on a filtered copy of V_REF |
+| addleak_reset_switch | xschem, drawn | pfet_01v8_lvt, n-well on a copy of V_REF through 800 kOhm and 1.8 pF |
 | addleak_dac | xschem, drawn | 1 unit (range L) and 15 more (range H) of 1.65 um MIM, 4 by 4 in a ring of dummies |
 | addleak_comparator | xschem, drawn | StrongARM with a common-centroid input quad and an SR latch |
 | addleak_bank | xschem | 316 MIM units of the DAC's geometry, R_BANK of res_high_po 0.35 um by 360 um |
-| addleak_ladder | xschem | 30 res_high_po units, taps at 29/30 (V_PRE) and 11/30 (V_REF) of VRI |
+| addleak_ladder | xschem | two res_high_po strings from VRI, V_REF at 11/30 of one (3.2 kOhm units) and V_PRE at 29/30 of the other (12.8 kOhm units), so that the bank's charge current does not move V_REF |
 | addleak_buffer | xschem | two-stage Miller amplifier in unity gain, pfet_01v8_lvt input pair |
 | addleak_bias | xschem | constant-gm reference with a start-up that turns off |
 | addleak_phase_gen | xschem | CLK_S, the share, the resets and CHG_B (CLK low through inverters) |
@@ -109,7 +109,7 @@ The conditions below are those of the sign-off corners.
 | VRI | 1.50 V through 100 Ohm |
 | V_PRE, V_REF | 1.45 V and 0.55 V |
 | f_CLK | 500 kHz |
-| Q_NOM | 8.149 fC (range L), 78.65 fC (range H), extracted |
+| Q_NOM | 8.062 fC (range L), 77.81 fC (range H), extracted |
 
 Q_NOM is the mean charge into the node per pulse in the dac bench at typical
 (range L at 85 C, range H at 125 C) with the drawn cells extracted. It is a
@@ -205,7 +205,7 @@ not drawn have no area yet.
 | Block | Area | Note |
 |---|---|---|
 | addleak_sense_diode | 2644 um2 | extracted |
-| addleak_reset_switch | 2386 um2 | extracted |
+| addleak_reset_switch | 4684 um2 | extracted |
 | addleak_dac | 723 um2 | extracted |
 | addleak_comparator | 1765 um2 | extracted |
 | Logic, standard cells | 2908 um2 | 308 cells of sky130_fd_sc_hd, 80 um by 80 um die |
@@ -236,11 +236,6 @@ and -8.8% in range L. The same run finds CLK_S 144.7 ns after CLK at fast,
 reset at ff with res and cap high, against 1 mV. The sampler and the share
 kept their order in every case. A two-point trim would remove the crossed
 sections' error.
-
-V_REF moves 138 to 173 uV over the last 200 ns before each decision,
-against 100 uV, because the timed charge draws from the V_PRE tap through
-the whole low phase and the shared ladder carries part of that onto V_REF.
-The move is the same in every cycle. One attempt of three is recorded.
 
 At 40 C the diode leaks about 20 pA, so a 200-cycle run from reset often
 holds no pulse and the estimate at 40 C is not judged on transistors. The
