@@ -72,8 +72,9 @@ Q_NOM is the mean charge into the node per pulse, through the DAC's own node
 pin, in the dac bench at the typical corner (range L at 85 C, range H at
 125 C), with the drawn cells simulated from their extracted netlists. It is
 never refit for a corner or a sample. The schematic's top-plate wire loads
-equal the extracted ones, and the schematic gives 8.140 fC and 78.95 fC in
-the same bench (signoff sim dac --schematic -D drawn=cells, commit 9b304b0).
+equal the extracted ones, and the schematic gives 8.041 fC and 78.06 fC in
+the same bench, within 0.3% (signoff sim dac --schematic -D drawn=cells,
+commit c180186).
 
 ## 2 Results
 
