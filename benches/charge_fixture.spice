@@ -7,20 +7,20 @@ vsup    vdd_src 0 {vdd}
 rsup    vdd_src vdd 1
 vref_in vri_src 0 {vri}
 rri     vri_src vri 100
-xladder vri vtap vref 0 addleak_ladder
+xladder vri vtap vref vrst rst 0 addleak_ladder
 cwire_vtap vtap 0 30f
 cwire_vref vref 0 30f
 
 * clock and reset released at 5 us
 vclk    clk_src 0 pulse(0 {vdd} 0 5n 5n 995n 2u)
 rclk    clk_src clk 200
-vrst    rst_src 0 pwl(0 0 4990n 0 5000n {vdd})
+vrstn   rst_src 0 pwl(0 0 4990n 0 5000n {vdd})
 rrst    rst_src rst_n 1k
 
 * packet path
-xphase  clk rst_n range_q recharge clk_s chg_b sh_l sh_h rst_bank_b rst_dac_b rst_b vdd 0 addleak_phase_gen
-xbank   vtap vpre vref chg_b rst_bank_b vri vdd 0 addleak_bank
-xdac    dac_out vpre vref chg_b sh_l sh_h rst_dac_b vri vdd 0 addleak_dac
+xphase  clk rst_n range_q recharge clk_s chg_b sh_l sh_h rst_bank_b rst_dac_b rst_b rst vdd 0 addleak_phase_gen
+xbank   vtap vpre vrst chg_b rst_bank_b vri vdd 0 addleak_bank
+xdac    dac_out vpre vrst chg_b sh_l sh_h rst_dac_b vri vdd 0 addleak_dac
 xdiode  node 0 addleak_sense_diode
 xreset  node vref rst_b vdd 0 addleak_reset_switch
 cwire_node node 0 20f

@@ -26,7 +26,7 @@ rref_in  vri_src      vri      10
 vnominal nominal      0  {vdd}
 rnominal nominal      0  1meg
 
-xladder  vri vpre vref 0  addleak_ladder
+xladder  vri vpre vref vrst 0 0 addleak_ladder
 cwire_ref  vref  0  20f
 
 * ------------------------------------------------------------------------------

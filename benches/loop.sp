@@ -27,6 +27,19 @@ let vri_ua = -iref * 1e6
 echo "leakage_na = $&leakage_na"
 echo "power_uw = $&power_uw"
 echo "vri_ua = $&vri_ua"
+* V_REF through every cycle against its level at the end of the last low
+* phase, and the reset switch's drain junction on NODE against its n-well,
+* which sits on V_REF with the sources
+meas tran vref_top max v(xdut.xanalog.vref) from=6u to=406u
+meas tran vref_low min v(xdut.xanalog.vref) from=6u to=406u
+meas tran vref_end find v(xdut.xanalog.vref) at=405.9u
+let vref_departure_mv = max(vref_top - vref_end, vref_end - vref_low) * 1e3
+echo "vref_departure_mv = $&vref_departure_mv"
+let junction = v(xdut.xanalog.node) - v(xdut.xanalog.vref)
+meas tran junction_top max junction from=6u to=406u
+let reset_junction_mv = junction_top * 1e3
+echo "reset_junction_mv = $&reset_junction_mv"
+
 echo "leakage_na = $&leakage_na" > loop_figures.txt
 echo "vdd = $&vsrc" >> loop_figures.txt
 

@@ -13,7 +13,7 @@ rri     vri_src vri 100
 * clock, reset released at 5 us, range
 vclk    clk_src 0 pulse(0 {vdd} 0 5n 5n 995n 2u)
 rclk    clk_src clk 200
-vrst    rst_src 0 pwl(0 0 4990n 0 5000n {vdd})
+vrstn   rst_src 0 pwl(0 0 4990n 0 5000n {vdd})
 rrst    rst_src rst_n 1k
 vrng    rng_src 0 {range*vdd}
 rrng    rng_src range 1k

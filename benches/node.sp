@@ -11,7 +11,7 @@ vsup    vdd_src 0 {vdd}
 rsup    vdd_src vdd 1
 vref_in vri_src 0 {vri}
 rri     vri_src vri 100
-xladder vri vtap vref 0 addleak_ladder
+xladder vri vtap vref vrst 0 0 addleak_ladder
 cwire_vtap vtap 0 30f
 cwire_vref vref 0 30f
 
@@ -20,14 +20,14 @@ cwire_vref vref 0 30f
 * ------------------------------------------------------------------------------
 * the node is held at V_REF through 1 kOhm and a 0 V meter, as in the diode
 * bench; the reset switch is off, and the DAC's share switches are open with
-* its top plates held at V_REF
+* its top plates held at V_RST
 vk      k_src 0 dc {vri*11/30} ac 1
 rk      k_src k_meter 1k
 vmet    k_meter node 0
 
 xdiode  node 0 addleak_sense_diode
 xreset  node vref vdd vdd 0 addleak_reset_switch
-xdac    node vtap vref vri 0 0 0 vri vdd 0 addleak_dac
+xdac    node vtap vrst vri 0 0 0 vri vdd 0 addleak_dac
 cwire_node node 0 20f
 
 xbias   ibias vdd 0 addleak_bias

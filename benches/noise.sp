@@ -24,7 +24,7 @@ vsup        vdd_src 0 {vdd}
 rsup        vdd_src vdd 1
 vref_in     vri_src 0 {vri}
 rri         vri_src vri 100
-xladder     vri vtap vref 0 addleak_ladder
+xladder     vri vtap vref vrst 0 0 addleak_ladder
 cwire_vtap  vtap 0 30f
 cwire_vref  vref 0 30f
 vlow        low 0 0
@@ -41,14 +41,14 @@ btemp       temper_now 0 v=temper
 * The operating point is the charge settled at the tap (1.45 V) rather than the
 * 1.2 V at which the gate opens. The top-plate junctions are smaller there, so
 * the rms reads about 2% high in range L.
-xbank       vtap vpre vref low high vri vdd 0 addleak_bank
-xcharge     charge_node vpre vref low low low high vri vdd 0 addleak_dac
+xbank       vtap vpre vrst low high vri vdd 0 addleak_bank
+xcharge     charge_node vpre vrst low low low high vri vdd 0 addleak_dac
 vcharge     charge_node 0 {vri*11/30}
 
 * share: both groups on the node, precharge gates off. The node is held at
 * V_REF by a source, and its own 2.7 pF would move the share term by about 2%
 * in range H.
-xshare      node vtap vref high high high high vri vdd 0 addleak_dac
+xshare      node vtap vrst high high high high vri vdd 0 addleak_dac
 vnode       node 0 {vri*11/30}
 
 .control

@@ -20,7 +20,7 @@ xlogic  clk_s rst_n comp clk range recharge range_q valid
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 vdd 0 addleak_logic_io
 
 .tran 20n 26u
-.save v(qacc) v(vri) v(clk) v(clk_s) v(vref) v(vpre) v(xdac.top_l) v(xdac.top_h)
+.save v(qacc) v(vri) v(vdd) v(clk) v(clk_s) v(vref) v(vrst) v(vpre) v(xdac.top_l) v(xdac.top_h)
 + v(xphase.sh_open) v(xphase.sh_close_b) v(xbank.rst) v(xbank.chg_b_drv)
 + v(xdac.pre) v(xdac.rst_dac) v(xdac.sh_l_drv)
 
@@ -28,6 +28,8 @@ xlogic  clk_s rst_n comp clk range recharge range_q valid
 run
 meas tran vri_level avg v(vri) from=6u to=26u
 let half = vri_level / 2
+meas tran vdd_level avg v(vdd) from=6u to=26u
+let half_vdd = vdd_level / 2
 
 * ------------------------------------------------------------------------------
 * Charge into the node in each cycle, CLK rise to CLK rise
@@ -88,14 +90,23 @@ let reset_charge_ns = min(t_pre_on - t_rdac_off, t_chg_on - t_rbank_off) * 1e9
 echo "share_before_reset_ns = $&share_reset_ns"
 echo "reset_before_charge_ns = $&reset_charge_ns"
 
+* CHG against the CLK low phase of cycle 2, each at its own mid-swing
+meas tran t_clk_fall when v(clk)=$&half_vdd td=10.5u fall=1
+meas tran t_clk_rise when v(clk)=$&half_vdd td=10.5u rise=1
+meas tran t_chg_off  when v(xbank.chg_b_drv)=$&half td=10.5u rise=1
+let chg_excess_ns = ((t_chg_off - t_chg_on) - (t_clk_rise - t_clk_fall)) * 1e9
+echo "chg_excess_ns = $&chg_excess_ns"
+
 * ------------------------------------------------------------------------------
 * Levels at the end of each reset, cycles 2 to 7
 * ------------------------------------------------------------------------------
 * The bank and the top plates are read 5 ns before their reset switches
-* open, each against V_REF at that time, and the bank again as its charge
-* starts, after the reset switch has left its channel charge on it. V_REF is read at
-* each CLK rise, and its change over the last 100 ns of each reset shows
-* how far it still is from its settled level.
+* open, each against V_RST at that time, and the bank again as its charge
+* starts, after the reset switch has left its channel charge on it. V_RST
+* is read as CHG starts and again at the next CLK rise, by which time it has
+* had the whole low phase to settle. V_REF is read at each CLK rise, and
+* its change over the last 100 ns of each reset shows whether any reset
+* charge still reaches it.
 let bank = vector(6)
 let top_l = vector(6)
 let top_h = vector(6)
@@ -104,6 +115,7 @@ let bank_step = vector(6)
 let top_error = vector(6)
 let vref_rise = vector(6)
 let vref_drift = vector(6)
+let vrst_settle = vector(6)
 let cycle = 0
 while cycle < 6
   let t_from = 10.5u + 2u * cycle
@@ -120,7 +132,7 @@ while cycle < 6
   let t_ref = t_bank_off - 5n
   meas tran level find v(vpre) at=$&t_chg
   let bank[cycle] = level
-  meas tran level find v(vref) at=$&t_ref
+  meas tran level find v(vrst) at=$&t_ref
   let bank_step[cycle] = bank[cycle] - level
   meas tran level_bank find v(vpre) at=$&t_ref
   let bank_error[cycle] = abs(level_bank - level)
@@ -128,7 +140,7 @@ while cycle < 6
   let top_l[cycle] = level
   meas tran level find v(xdac.top_h) at=$&t_top
   let top_h[cycle] = level
-  meas tran level find v(vref) at=$&t_top
+  meas tran level find v(vrst) at=$&t_top
   let top_error[cycle] = max(abs(top_l[cycle] - level), abs(top_h[cycle] - level))
   let t_late = 10.995u + 2u * cycle
   meas tran level find v(vref) at=$&t_late
@@ -139,6 +151,10 @@ while cycle < 6
   let t_next = 12u + 2u * cycle
   meas tran level find v(vref) at=$&t_next
   let vref_rise[cycle] = level
+  meas tran level find v(vrst) at=$&t_chg
+  let vrst_settle[cycle] = level
+  meas tran level find v(vrst) at=$&t_next
+  let vrst_settle[cycle] = abs(vrst_settle[cycle] - level)
   let cycle = cycle + 1
 end
 let bank_mv = bank * 1e3
@@ -148,9 +164,11 @@ print bank_mv top_l_mv top_h_mv
 let spread = max(vecmax(bank_mv) - vecmin(bank_mv), max(vecmax(top_l_mv) - vecmin(top_l_mv), vecmax(top_h_mv) - vecmin(top_h_mv)))
 let residual = max(vecmax(bank_error), vecmax(top_error)) * 1e3
 let drift = vecmax(vref_drift) * 1e3
+let vrst_mv = vecmax(vrst_settle) * 1e3
 echo "level_spread_mv = $&spread"
 echo "reset_residual_mv = $&residual"
 echo "vref_drift_mv = $&drift"
+echo "vrst_settle_mv = $&vrst_mv"
 let step = vecmax(abs(bank_step)) * 1e3
 echo "bank_step_mv = $&step"
 

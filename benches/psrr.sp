@@ -25,7 +25,7 @@ xbuffer node vbuf vbuf ibias vdd_buffer vss addleak_buffer
 * ------------------------------------------------------------------------------
 * Input node and load
 * ------------------------------------------------------------------------------
-xladder vri vpre vref vss                  addleak_ladder
+xladder vri vpre vref vrst vss vss         addleak_ladder
 xdiode  node vss                           addleak_sense_diode
 xrin    node vref vss sky130_fd_pr__res_high_po W=1 L=31 mult=1
 cwire_node node vss 20f

@@ -7,7 +7,7 @@ E {}
 T {bank.sch   Timed precharge bank of DAC units} 0 -200 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -120 0 0 {name=p1 lab=TAP}
 C {iopin.sym} 120 -120 0 0 {name=p2 lab=VPRE}
-C {iopin.sym} 240 -120 0 0 {name=p3 lab=VREF}
+C {iopin.sym} 240 -120 0 0 {name=p3 lab=VRST}
 C {iopin.sym} 360 -120 0 0 {name=p4 lab=CHG_B}
 C {iopin.sym} 480 -120 0 0 {name=p5 lab=RST_BANK_B}
 C {iopin.sym} 600 -120 0 0 {name=p6 lab=VDRV}
@@ -62,10 +62,10 @@ C {lab_pin.sym} 840 390 0 1 {name=l33 sig_type=std_logic lab=VSS}
 T {316 DAC units, about 2 pF; the same geometry as the DAC, so the bank tracks its edge term} 900 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 360 0 0 {name=MRST L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 330 0 1 {name=l34 sig_type=std_logic lab=VPRE}
-C {lab_pin.sym} 1280 390 0 1 {name=l35 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1280 390 0 1 {name=l35 sig_type=std_logic lab=VRST}
 C {lab_pin.sym} 1240 360 0 0 {name=l36 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 1280 360 0 1 {name=l37 sig_type=std_logic lab=VSS}
-T {reset into the V_REF net; wide, because at ss it has only about 0.8 V of drive from VDRV} 1320 400 0 0 0.2 0.2 {}
+T {reset into V_RST; wide, because at ss it has only about 0.8 V of drive from VDRV} 1320 400 0 0 0.2 0.2 {}
 C {capa.sym} 1680 360 0 0 {name=cwire_vpre value=20f m=1}
 C {lab_pin.sym} 1680 330 0 1 {name=l38 sig_type=std_logic lab=VPRE}
 C {lab_pin.sym} 1680 390 0 1 {name=l39 sig_type=std_logic lab=VSS}

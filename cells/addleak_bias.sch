@@ -21,22 +21,22 @@ C {lab_pin.sym} 680 100 0 0 {name=l6 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 720 130 0 1 {name=l7 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 720 100 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {4 fingers of MN1: the ratio K = 4 sets gm = 1/R} 740 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 100 0 0 {name=R1 W=1 L=55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 100 0 0 {name=R1 W=1.41 L=78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 70 0 0 {name=l9 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 1400 130 0 0 {name=l10 sig_type=std_logic lab=R2}
 C {lab_pin.sym} 1380 100 0 0 {name=l11 sig_type=std_logic lab=VSS}
 T {one of four series segments, about 75 kOhm in all, for about 1 uA} 1440 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 100 0 0 {name=R2 W=1 L=55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 100 0 0 {name=R2 W=1.41 L=78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 70 0 0 {name=l12 sig_type=std_logic lab=R2}
 C {lab_pin.sym} 2100 130 0 0 {name=l13 sig_type=std_logic lab=R3}
 C {lab_pin.sym} 2080 100 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {second bias resistor segment} 2140 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 100 0 0 {name=R3 W=1 L=55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2800 100 0 0 {name=R3 W=1.41 L=78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 70 0 0 {name=l15 sig_type=std_logic lab=R3}
 C {lab_pin.sym} 2800 130 0 0 {name=l16 sig_type=std_logic lab=R4}
 C {lab_pin.sym} 2780 100 0 0 {name=l17 sig_type=std_logic lab=VSS}
 T {third bias resistor segment} 2840 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R4 W=1 L=55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R4 W=1.41 L=78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 370 0 0 {name=l18 sig_type=std_logic lab=R4}
 C {lab_pin.sym} 0 430 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 400 0 0 {name=l20 sig_type=std_logic lab=VSS}

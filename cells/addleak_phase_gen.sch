@@ -16,6 +16,7 @@ C {iopin.sym} 840 -120 0 0 {name=p8 lab=SH_H}
 C {iopin.sym} 960 -120 0 0 {name=p9 lab=RST_BANK_B}
 C {iopin.sym} 1080 -120 0 0 {name=p10 lab=RST_DAC_B}
 C {iopin.sym} 1200 -120 0 0 {name=p11 lab=RST_B}
+C {iopin.sym} 1260 -60 0 0 {name=p14 lab=RST}
 C {iopin.sym} 1320 -120 0 0 {name=p12 lab=VDD}
 C {iopin.sym} 1440 -120 0 0 {name=p13 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNC1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -44,7 +45,7 @@ C {lab_pin.sym} 1700 70 0 1 {name=l17 sig_type=std_logic lab=chg_1}
 C {lab_pin.sym} 1700 130 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1660 100 0 0 {name=l19 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 1700 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {matched slow pair: both CHG edges are delayed alike, so T stays the CLK low phase} 1740 140 0 0 0.2 0.2 {}
+T {matched slow pair: CG2 makes up for the gate load of the second stage on chg_1, so both CHG edges are delayed alike and T stays the CLK low phase} 1740 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 100 0 0 {name=MPG1 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 70 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 130 0 1 {name=l22 sig_type=std_logic lab=chg_1}
@@ -63,12 +64,12 @@ C {lab_pin.sym} 860 330 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 860 390 0 1 {name=l32 sig_type=std_logic lab=chg_2}
 C {lab_pin.sym} 820 360 0 0 {name=l33 sig_type=std_logic lab=chg_1}
 C {lab_pin.sym} 860 360 0 1 {name=l34 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 360 0 0 {name=CG2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 360 0 0 {name=CG2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 330 0 1 {name=l35 sig_type=std_logic lab=chg_2}
 C {lab_pin.sym} 1260 390 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 360 0 0 {name=MNC2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 360 0 0 {name=MNC2 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 330 0 1 {name=l37 sig_type=std_logic lab=CHG_B}
-C {lab_pin.sym} 1700 390 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 390 0 1 {name=l38 sig_type=std_logic lab=chg_s}
 C {lab_pin.sym} 1660 360 0 0 {name=l39 sig_type=std_logic lab=chg_2}
 C {lab_pin.sym} 1700 360 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 360 0 0 {name=MPC2 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -295,23 +296,34 @@ C {lab_pin.sym} 440 2470 0 1 {name=l207 sig_type=std_logic lab=RST_DAC_B}
 C {lab_pin.sym} 400 2440 0 0 {name=l208 sig_type=std_logic lab=done}
 C {lab_pin.sym} 440 2440 0 1 {name=l209 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 840 2440 0 0 {name=MNR1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 2410 0 1 {name=l210 sig_type=std_logic lab=rst_n_b}
+C {lab_pin.sym} 860 2410 0 1 {name=l210 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 860 2470 0 1 {name=l211 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 2440 0 0 {name=l212 sig_type=std_logic lab=RST_N}
 C {lab_pin.sym} 860 2440 0 1 {name=l213 sig_type=std_logic lab=VSS}
 T {reset switch gate} 900 2480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 2440 0 0 {name=MPR1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 2410 0 1 {name=l214 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280 2470 0 1 {name=l215 sig_type=std_logic lab=rst_n_b}
+C {lab_pin.sym} 1280 2470 0 1 {name=l215 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 1240 2440 0 0 {name=l216 sig_type=std_logic lab=RST_N}
 C {lab_pin.sym} 1280 2440 0 1 {name=l217 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 2440 0 0 {name=MNR2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 2410 0 1 {name=l218 sig_type=std_logic lab=RST_B}
 C {lab_pin.sym} 1700 2470 0 1 {name=l219 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1660 2440 0 0 {name=l220 sig_type=std_logic lab=rst_n_b}
+C {lab_pin.sym} 1660 2440 0 0 {name=l220 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 1700 2440 0 1 {name=l221 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 2440 0 0 {name=MPR2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 2410 0 1 {name=l222 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 2470 0 1 {name=l223 sig_type=std_logic lab=RST_B}
-C {lab_pin.sym} 2080 2440 0 0 {name=l224 sig_type=std_logic lab=rst_n_b}
+C {lab_pin.sym} 2080 2440 0 0 {name=l224 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 2120 2440 0 1 {name=l225 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MNC2R L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 1 {name=l226 sig_type=std_logic lab=chg_s}
+C {lab_pin.sym} 20 2730 0 1 {name=l227 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 2700 0 0 {name=l228 sig_type=std_logic lab=RST_N}
+C {lab_pin.sym} 20 2700 0 1 {name=l229 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2700 0 0 {name=MPC2R L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 2670 0 1 {name=l230 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 440 2730 0 1 {name=l231 sig_type=std_logic lab=CHG_B}
+C {lab_pin.sym} 400 2700 0 0 {name=l232 sig_type=std_logic lab=RST_N}
+C {lab_pin.sym} 440 2700 0 1 {name=l233 sig_type=std_logic lab=VDD}
+T {CHG held off while RST_N is low, so the bank and the groups stay at V_RST and no reset charge reaches the node through the tie} 60 2740 0 0 0.2 0.2 {}

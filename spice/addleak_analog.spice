@@ -8,11 +8,12 @@
 * gate swing on the packet's switches follows VDD
 xdiode     NODE VSS                                        addleak_sense_diode
 xreset     NODE VREF RST_B VDD VSS                         addleak_reset_switch
-xdac       NODE VPRE VREF CHG_B SH_L SH_H RST_DAC_B VRI VDD VSS addleak_dac
+xdac       NODE VPRE VRST CHG_B SH_L SH_H RST_DAC_B VRI VDD VSS addleak_dac
 cwire_node NODE VSS 20f
 
-* timed precharge from the ladder tap
-xbank      VTAP VPRE VREF CHG_B RST_BANK_B VRI VDD VSS     addleak_bank
+* timed precharge from the ladder tap; the bank and the top plates are
+* reset into V_RST, so V_REF takes no reset charge
+xbank      VTAP VPRE VRST CHG_B RST_BANK_B VRI VDD VSS     addleak_bank
 
 * buffer and comparator
 xbias      IBIAS VDD VSS                                   addleak_bias
@@ -21,11 +22,12 @@ xcomp      VBUF VREF CLK COMP VDD VSS                      addleak_comparator
 cwire_vbuf VBUF VSS 20f
 
 * references
-xladder    VRI VTAP VREF VSS                               addleak_ladder
+xladder    VRI VTAP VREF VRST RST VSS                      addleak_ladder
 cwire_vtap VTAP VSS 30f
 cwire_vref VREF VSS 30f
+cwire_vrst VRST VSS 30f
 
 * clock phases
-xphase     CLK RST_N RANGE_Q RECHARGE CLK_S CHG_B SH_L SH_H RST_BANK_B RST_DAC_B RST_B VDD VSS addleak_phase_gen
+xphase     CLK RST_N RANGE_Q RECHARGE CLK_S CHG_B SH_L SH_H RST_BANK_B RST_DAC_B RST_B RST VDD VSS addleak_phase_gen
 
 .ends addleak_analog
