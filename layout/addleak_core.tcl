@@ -235,14 +235,10 @@ proc draw_sense_diode {} {
 # ------------------------------------------------------------------------------
 # Reset switch
 # ------------------------------------------------------------------------------
-# Four 5 um fingers of pfet_01v8_lvt, L 0.35. The n-well ring is VWELL, a
-# copy of VREF through 800 kOhm and a 30 um MIM, so the bank's kick on VREF
-# does not reach NODE through the drain junctions.
+# Four 5 um fingers of pfet_01v8_lvt, L 0.35, with the n-well ring on VREF
 proc draw_reset_switch {} {
     load addleak_reset_switch -force
-    device sky130_fd_pr__pfet_01v8_lvt    m1 0  0 w 5 l 0.35 nf 4 topc 0
-    device sky130_fd_pr__res_high_po_0p35 rw 6  0 l 97.5 nx 8 snake 1
-    device sky130_fd_pr__cap_mim_m3_1     cw 15 0 w 30 l 30
+    device sky130_fd_pr__pfet_01v8_lvt m1 0 0 w 5 l 0.35 nf 4 topc 0
 
     # gate pads
     rect metal1 0.735 0.40 2.965 0.63
@@ -257,46 +253,28 @@ proc draw_reset_switch {} {
         rect metal1 [expr {$x - 0.16}] 3.95 [expr {$x + 0.16}] 4.55
         rect via1   [expr {$x - 0.13}] 4.0  [expr {$x + 0.13}] 4.5
     }
-    rect metal2 0.25 3.9 12.8 4.6
+    rect metal2 0.25 3.9 4.4 4.6
 
-    # far end of the filter resistor to VREF
-    rect mcon   12.465 0.9  12.635 2.4
-    rect metal1 12.375 0.8  12.725 3.9
-    rect metal1 12.3   3.9  12.8   4.6
-    rect via1   12.42  4.05 12.68  4.45
-
-    # n-well ring and near end of the resistor: VWELL
+    # n-well ring up to VREF
     rect locali 3.615 1.0  4.3  1.6
     rect mcon   3.75  1.1  4.15 1.5
-    rect mcon   6.655 0.9  6.825 2.4
-    rect metal1 6.565 0.8  6.915 2.5
-    rect metal1 3.615 1.0  7.0  1.6
-    rect via1   6.62  1.17 6.88 1.43
-    rect metal2 6.5   1.0  13.8 1.6
+    rect metal1 3.615 1.0  4.3  1.6
+    rect metal1 3.75  1.0  4.3  4.6
+    rect via1   3.9   4.12 4.16 4.38
 
-    # VWELL up to the MIM's top plate, 1.4 um clear of the MIM edge
-    rect metal3 13.0  0.9  13.8 1.7
-    rect via2   13.15 1.1  13.65 1.5
-    rect via3   13.15 1.1  13.65 1.5
-    rect metal4 13.0  0.9  15.8 1.7
+    # substrate tap: VSS
+    rect psubdiff 0.3  -1.3  3.4  -0.85
+    rect locali   0.3  -1.3  3.4  -0.85
+    rect psc      0.4  -1.16 3.3  -0.99
+    rect mcon     0.4  -1.16 3.3  -0.99
+    rect metal1   0.3  -1.3  3.4  -0.85
 
-    # resistor ring and MIM bottom plate: VSS
-    rect locali 6.5   -0.5  13.0 0.17
-    rect mcon   6.6   -0.38 12.9 0.09
-    rect metal1 6.5   -0.5  16.8 0.17
-    rect metal2 15.9  -0.5  16.7 0.2
-    rect via1   16.05 -0.37 16.55 0.05
-    rect metal3 15.8  -0.55 16.8 0.5
-    rect via2   16.1  -0.35 16.5 0.05
-
-    pin NODE  metal2 1.5  2.0  2.2  2.5  1
-    pin VREF  metal2 1.5  4.0  2.2  4.5  2
-    pin RST_B metal1 1.6  0.42 2.1  0.61 3
-    rect metal1  4.6 0 5.1 0.5
-    pin VDD   metal1 4.6  0    5.1  0.5  4
-    pin VSS   metal1 8.0  -0.45 9.0 0.12 5
-    area 8.0 1.1 9.0 1.5
-    label VWELL FreeSans 0.3 0 0 0 c metal2
+    pin NODE  metal2 1.5  2.0   2.2  2.5   1
+    pin VREF  metal2 1.5  4.0   2.2  4.5   2
+    pin RST_B metal1 1.6  0.42  2.1  0.61  3
+    rect metal1  4.6 -1.3 5.1 -0.8
+    pin VDD   metal1 4.6  -1.3  5.1  -0.8  4
+    pin VSS   metal1 1.6  -1.25 2.1  -0.9  5
     finish addleak_reset_switch
 }
 
