@@ -9,7 +9,7 @@ Addleak DAC group capacitance at the node
 vsup    vdd 0 {vdd}
 vdrv    vdrv 0 1.50
 vpre    vpre 0 1.45
-vref    vref 0 0.55
+vreset  vrst 0 0.55
 
 * precharge and reset open, share switches set per run
 vchg    chg_b 0 {vdd}
@@ -17,10 +17,10 @@ vrst    rst_dac_b 0 {vdd}
 vshl    sh_l 0 {sh_l_on * vdd}
 vshh    sh_h 0 {sh_h_on * vdd}
 
-* node held at V_REF through a 0 V meter
+* node held at the reset level through a 0 V meter
 vnode   node_src 0 dc 0.55 ac 1
 vmeter  node_src node 0
-xdut    node vpre vref chg_b sh_l sh_h rst_dac_b vdrv vdd 0 addleak_dac
+xdut    node vpre vrst chg_b sh_l sh_h rst_dac_b vdrv vdd 0 addleak_dac
 
 .control
 let f_meas = 100e3

@@ -7,7 +7,7 @@ E {}
 T {dac.sch   Charge-sharing feedback DAC of MIM units} 0 -200 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -120 0 0 {name=p1 lab=NODE}
 C {iopin.sym} 120 -120 0 0 {name=p2 lab=VPRE}
-C {iopin.sym} 240 -120 0 0 {name=p3 lab=VREF}
+C {iopin.sym} 240 -120 0 0 {name=p3 lab=VRST}
 C {iopin.sym} 360 -120 0 0 {name=p4 lab=CHG_B}
 C {iopin.sym} 480 -120 0 0 {name=p5 lab=SH_L}
 C {iopin.sym} 600 -120 0 0 {name=p6 lab=SH_H}
@@ -163,13 +163,13 @@ C {lab_pin.sym} 1240 1140 0 0 {name=l107 sig_type=std_logic lab=sh_h_dummy}
 C {lab_pin.sym} 1280 1140 0 1 {name=l108 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1140 0 0 {name=MRL L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 1110 0 1 {name=l109 sig_type=std_logic lab=TOP_L}
-C {lab_pin.sym} 1700 1170 0 1 {name=l110 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1700 1170 0 1 {name=l110 sig_type=std_logic lab=VRST}
 C {lab_pin.sym} 1660 1140 0 0 {name=l111 sig_type=std_logic lab=rst_dac}
 C {lab_pin.sym} 1700 1140 0 1 {name=l112 sig_type=std_logic lab=VSS}
 T {top-plate resets, so no packet depends on the cycle before} 1740 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1140 0 0 {name=MRH L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1110 0 1 {name=l113 sig_type=std_logic lab=TOP_H}
-C {lab_pin.sym} 2120 1170 0 1 {name=l114 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 2120 1170 0 1 {name=l114 sig_type=std_logic lab=VRST}
 C {lab_pin.sym} 2080 1140 0 0 {name=l115 sig_type=std_logic lab=rst_dac}
 C {lab_pin.sym} 2120 1140 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {capa.sym} 0 1400 0 0 {name=cwire_top_l value=3.9f m=1 lvs_ignore=open}

@@ -303,7 +303,7 @@ proc draw_dac {} {
     # its own switches, level with the row gap above the range L unit.
     array set track {
         TOP_L 11.9  TOP_H 13.4   VSS  13.96  VDRV 14.52
-        VPRE  15.08 NODE  15.64  VREF 16.5
+        VPRE  15.08 NODE  15.64  VRST 16.5
     }
     set array_y [expr {$track(TOP_L) - 4 * $pitch - ($pitch + $unit) / 2}]
     # gate tracks
@@ -383,12 +383,12 @@ proc draw_dac {} {
     foreach {name kind w l left right body gate} {
         MPPL pfet_01v8_lvt 0.42 0.35 VPRE TOP_L VDRV pre_b_drv
         MNPL nfet_01v8     0.42 0.15 VPRE TOP_L VSS  pre
-        MRL  nfet_01v8     0.42 0.15 VREF TOP_L VSS  rst_dac
+        MRL  nfet_01v8     0.42 0.15 VRST TOP_L VSS  rst_dac
         MNL  nfet_01v8     0.84 0.15 NODE TOP_L VSS  sh_l_drv
         MDL  nfet_01v8     0.42 0.15 NODE NODE  VSS  sh_l_dummy
         MDH  nfet_01v8     0.84 0.15 NODE NODE  VSS  sh_h_dummy
         MNH  nfet_01v8     1.68 0.15 NODE TOP_H VSS  sh_h_drv
-        MRH  nfet_01v8     0.42 0.15 VREF TOP_H VSS  rst_dac
+        MRH  nfet_01v8     0.42 0.15 VRST TOP_H VSS  rst_dac
         MNPH nfet_01v8     1    0.15 VPRE TOP_H VSS  pre
         MPPH pfet_01v8_lvt 1    0.35 VPRE TOP_H VDRV pre_b_drv
     } {
@@ -530,7 +530,7 @@ proc draw_dac {} {
     }
 
     # ----- ports and probes
-    foreach {name index} {NODE 1 VPRE 2 VREF 3 VDRV 8 VSS 10} {
+    foreach {name index} {NODE 1 VPRE 2 VRST 3 VDRV 8 VSS 10} {
         set x [lindex $taps($name) 0]
         set y $track($name)
         pin $name metal2 {*}[on_grid [expr {$x - 0.16}] [expr {$y - 0.16}] \
