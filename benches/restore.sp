@@ -71,11 +71,13 @@ while rise >= 0
   end
   let rise = rise - 1
 end
-if settled > 0
-  echo "settle_cycles = $&settled"
-else
-  echo "error: the node never stayed within 0.1 mV of V_REF"
+* a node that never stays within 0.1 mV over the reads is printed as one
+* cycle more than the reads, so that the row fails and the leakage below is
+* still read
+if settled < 0
+  let settled = rises + 1
 end
+echo "settle_cycles = $&settled"
 let final_mv = err[rises - 1] * 1e3
 echo "final_error_mv = $&final_mv"
 

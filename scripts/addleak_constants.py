@@ -26,6 +26,7 @@ EDGE_AFTER_S    = 1.3e-6    # to 0.3 us after the CLK fall
 DECIDE_BEFORE_S = 0.01e-6   # V_REF read just before the decision
 SETTLE_SPAN_S   = 0.2e-6    # and 200 ns earlier
 
-# The supply bench's corrected density runs from this cycle to the end, clear
-# of the release, whether or not a window opens
+# The supply bench's corrected density runs from the first of these cycles
+# to the last, clear of the release, whether or not a window opens
 SUPPLY_FIRST_CYCLE = 20
+SUPPLY_CYCLES      = 120

@@ -88,10 +88,10 @@ def at(columns, scale, name, when):
 # ------------------------------------------------------------------------------
 # Counting
 # ------------------------------------------------------------------------------
-def decisions(columns, scale, vdd):
+def decisions(columns, scale, vdd, cycles=k.CYCLES):
     """RECHARGE of each cycle after release, as 0 or 1."""
     bits = []
-    for cycle in range(k.CYCLES):
+    for cycle in range(cycles):
         level = at(columns, scale, "v(dout)", k.CYCLE0_S + cycle * k.PERIOD_S + k.SAMPLE_S)
         if 0.2 * vdd < level < 0.8 * vdd:
             raise WaveError("DOUT is %.3f V in cycle %d, neither 0 nor 1" % (level, cycle))
@@ -180,7 +180,7 @@ def vref_before_rise(columns, scale, start):
 
 def fixed_window(columns, scale, bits, first):
     """Pulses, node change and per-cycle node moves from cycle first to the
-    end of the run, with no first-pulse rule, so that a cold run with no
+    last decision read, with no first-pulse rule, so that a cold run with no
     pulse still gives its droop."""
     rises, droops = [], []
     for cycle in range(first, len(bits)):
@@ -188,7 +188,7 @@ def fixed_window(columns, scale, bits, first):
         move = at(columns, scale, NODE, edge + k.SAMPLE_S) - at(columns, scale, NODE, edge + k.BEFORE_S)
         (rises if bits[cycle] else droops).append(move)
     start = at(columns, scale, NODE, k.CYCLE0_S + first * k.PERIOD_S - 0.01e-6)
-    end = at(columns, scale, NODE, k.CYCLE0_S + k.CYCLES * k.PERIOD_S - 0.01e-6)
+    end = at(columns, scale, NODE, k.CYCLE0_S + len(bits) * k.PERIOD_S - 0.01e-6)
     return sum(bits[first:]), end - start, rises, droops
 
 
@@ -287,7 +287,7 @@ def main(argv=None):
                 measured = read_figures(os.path.join(folder, "supply_%s_figures.txt" % side))
                 if "vdd" not in measured:
                     raise WaveError("supply_%s_figures.txt holds no vdd" % side)
-                bits = decisions(columns, scale, measured["vdd"])
+                bits = decisions(columns, scale, measured["vdd"], k.SUPPLY_CYCLES)
                 runs.append(fixed_window(columns, scale, bits, k.SUPPLY_FIRST_CYCLE))
             show("count_low", runs[0][0])
             show("count_high", runs[1][0])
