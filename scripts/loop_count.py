@@ -7,6 +7,7 @@ write into $SIGNOFF_DIR and prints the loop's figures as name = value."""
 
 import argparse
 import bisect
+import math
 import os
 import sys
 
@@ -35,6 +36,8 @@ def read_wave(path):
     if len(lines) < 3:
         raise WaveError("%s holds no waveform" % path)
     names = lines[0]
+    if len(set(names)) != len(names):
+        raise WaveError("%s names a column twice" % path)
     columns = {name: [] for name in names}
     for number, row in enumerate(lines[1:], start=2):
         if len(row) != len(names):
@@ -43,6 +46,8 @@ def read_wave(path):
             values = [float(value) for value in row]
         except ValueError:
             raise WaveError("%s line %d is not numeric" % (path, number))
+        if not all(math.isfinite(value) for value in values):
+            raise WaveError("%s line %d holds a value that is not finite" % (path, number))
         for name, value in zip(names, values):
             columns[name].append(value)
     time = columns[names[0]]
@@ -62,6 +67,11 @@ def read_figures(path):
                 figures[name.strip()] = float(value)
     except (OSError, ValueError) as error:
         raise WaveError("cannot read figures from %s: %s" % (path, error))
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise WaveError("%s gives %s as %g" % (path, name, value))
+    if "vdd" in figures and not figures["vdd"] > 0:
+        raise WaveError("%s gives a supply of %g V" % (path, figures["vdd"]))
     return figures
 
 
