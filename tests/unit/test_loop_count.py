@@ -8,44 +8,84 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "scripts"))
-import addleak_constants as k  # noqa: E402
 import loop_count  # noqa: E402
 
-VDD = 1.8
-VREF = 0.70
-NAMES = ["time", "v(dout)", "v(xdut.xanalog.node)", "v(xdut.xanalog.vref)"] + loop_count.COUNT_BITS
+VDD        = 1.8
+VREF       = 0.55
+FIRST_EDGE = 6e-6      # first CLK rise after RST_N is released
+PERIOD     = 2e-6
+RECHARGE_S = 0.2e-6    # DOUT changes this long after the rise
+SHARE_S    = 0.3e-6    # and the share steps the node this long after it
+NODE       = "v(xdut.xanalog.node)"
+REFERENCE  = "v(xdut.xanalog.vref)"
+NAMES      = ["time", "v(dout)", NODE, REFERENCE] + ["v(n%d)" % bit for bit in range(12)]
 
 
 # ------------------------------------------------------------------------------
 # Synthetic runs
 # ------------------------------------------------------------------------------
-def write_run(folder, bits, prefix="loop", step=0.002, droop=0.0008, count=None, vdd=VDD, leakage=1.0):
-    """A run whose RECHARGE of cycle c is bits[c], with the node stepping on each pulse."""
+def write_run(folder, bits, prefix="loop", rise=2e-3, droop=0.8e-3, start_level=1e-3,
+              decimator=0, leakage=1.0, vdd=VDD, kicks=None):
+    """A run whose RECHARGE of cycle c is bits[c]. The node sits at V_REF plus
+    start_level until the first rise, then droops by droop per cycle and
+    steps up by rise at the share of every cycle with RECHARGE. A kick of
+    cycle c lifts V_REF by that many volts from 0.39 us to 0.21 us before
+    the rise of cycle c, then ramps back by 0.01 us before the rise. The
+    decimator's count lines hold decimator throughout."""
+    assert len(bits) == 200
+    kicks = kicks or {}
+    count_levels = [vdd if (decimator >> bit) & 1 else 0.0 for bit in range(12)]
+    shares = [0]
+
+    def node(time):
+        spent = max(0.0, time - FIRST_EDGE) / PERIOD
+        return VREF + start_level - droop * spent + rise * shares[0]
+
     rows = []
-    node = VREF
-    count = sum(bits[loop_count.window_start(bits):]) if count is None else count
-    for cycle, bit in enumerate(bits + [0]):
-        edge = k.CYCLE0_S + cycle * k.PERIOD_S
-        dout = vdd if bit else 0.0
-        for offset in (0.0, k.BEFORE_S, 0.3e-6, k.SAMPLE_S, 1.9e-6):
-            if offset == 0.3e-6 and bit:
-                node += step
-            if offset == 1.9e-6:
-                node -= droop
-            levels = [vdd if (count >> n) & 1 else 0.0 for n in range(12)]
-            rows.append([edge + offset, dout, node, VREF] + levels)
-    rows.insert(0, [0.0] + rows[0][1:])
+
+    def add(time, dout, reference=VREF):
+        rows.append([time, dout, node(time), reference] + count_levels)
+
+    add(0.0, 0.0)
+    previous = 0
+    for cycle, bit in enumerate(list(bits) + [0, 0]):
+        edge = FIRST_EDGE + cycle * PERIOD
+        level = vdd if previous else 0.0
+        if cycle in kicks:
+            add(edge - 0.4e-6, level)
+            add(edge - 0.39e-6, level, VREF + kicks[cycle])
+            add(edge - 0.21e-6, level, VREF + kicks[cycle])
+        add(edge - 0.01e-6, level)
+        add(edge, level)
+        add(edge + RECHARGE_S, level)
+        add(edge + RECHARGE_S + 0.01e-6, vdd if bit else 0.0)
+        add(edge + SHARE_S, vdd if bit else 0.0)
+        shares[0] += bit
+        add(edge + SHARE_S + 0.01e-6, vdd if bit else 0.0)
+        previous = bit
+
     with open(os.path.join(folder, prefix + "_wave.txt"), "w") as handle:
         handle.write(" ".join(NAMES) + "\n")
         for row in rows:
-            handle.write(" ".join("%.9g" % value for value in row) + "\n")
+            handle.write(" ".join("%.12g" % value for value in row) + "\n")
     with open(os.path.join(folder, prefix + "_figures.txt"), "w") as handle:
         handle.write("leakage_na = %g\nvdd = %g\n" % (leakage, vdd))
 
 
-def pattern(ones, period, cycles=k.CYCLES, head=()):
-    body = [int((c + 1) * ones // period - c * ones // period) for c in range(cycles)]
-    return (list(head) + body)[:cycles]
+# RECHARGE high for the first 8 cycles after release, three cycles without,
+# then one pulse in four from cycle 11: 48 pulses over cycles 11 to 199
+HELD = [1] * 8 + [0] * 3 + [1, 0, 0, 0] * 47 + [1]
+
+# One idle cycle, then two pulses in five from cycle 1: 80 pulses over cycles
+# 1 to 199, and the node returns to its level every five cycles
+BALANCED = [0] + [1, 0, 1, 0, 0] * 39 + [1, 0, 1, 0]
+
+
+@pytest.fixture(autouse=True)
+def round_packets(monkeypatch):
+    """Round packets of 10 fC (L) and 100 fC (H), so that each estimate can
+    be worked by hand."""
+    monkeypatch.setattr(loop_count.k, "Q_NOM_FC", {0: 10.0, 1: 100.0})
 
 
 def run(folder, *extra, range_bit=0):
@@ -57,91 +97,183 @@ def figures(capsys):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
 
 
+def loop_figures(folder):
+    return loop_count.loop_figures(os.path.join(folder, "loop_wave.txt"),
+                                   os.path.join(folder, "loop_figures.txt"), 0)
+
+
 # ------------------------------------------------------------------------------
-# Known answers
+# Window and count
 # ------------------------------------------------------------------------------
-def test_count_and_estimate(tmp_path, capsys):
-    bits = pattern(2, 5, head=[0])
-    write_run(tmp_path, bits, leakage=1.0)
+def test_window_opens_after_the_pulses_held_from_reset(tmp_path, capsys):
+    write_run(tmp_path, HELD, leakage=1.25, decimator=48)
     assert run(tmp_path) == 0
     got = figures(capsys)
-    start = loop_count.window_start(bits)
-    count = sum(bits[start:])
-    window = k.CYCLES - start
-    estimate = count * k.Q_NOM_FC[0] * 1e-15 * k.F_CLK_HZ / window * 1e9
-    assert got["count"] == count
-    assert got["window_cycles"] == window
-    assert got["estimate_na"] == pytest.approx(estimate, rel=1e-5)
-    assert got["error_pct"] == pytest.approx(100 * (estimate - 1.0), abs=1e-3)
+    assert got["count"] == 48
+    assert got["window_cycles"] == 189
+    assert got["estimate_na"] == pytest.approx(1.269841, rel=1e-6)
+    assert got["error_pct"] == pytest.approx(1.587302, rel=1e-5)
+    assert got["decimator_count"] == 48
     assert got["decimator_difference"] == 0
 
 
-def test_range_picks_its_packet(tmp_path, capsys):
-    write_run(tmp_path, pattern(1, 2, head=[0]), leakage=20.0)
-    assert run(tmp_path, range_bit=1) == 0
-    high = figures(capsys)["estimate_na"]
-    assert run(tmp_path, range_bit=0) == 0
-    low = figures(capsys)["estimate_na"]
-    assert high / low == pytest.approx(k.Q_NOM_FC[1] / k.Q_NOM_FC[0], rel=1e-6)
-
-
-def test_window_skips_pulses_held_from_reset(tmp_path, capsys):
-    # RECHARGE high for the first 8 cycles: the window opens after the first gap
-    bits = [1] * 8 + [0] + pattern(2, 5)
-    bits = bits[:k.CYCLES]
-    write_run(tmp_path, bits)
+def test_window_opens_on_the_second_cycle(tmp_path, capsys):
+    write_run(tmp_path, BALANCED, leakage=2.0, decimator=80)
     assert run(tmp_path) == 0
     got = figures(capsys)
-    assert got["window_cycles"] == k.CYCLES - 9 - bits[9:].index(1)
-    assert got["count"] == sum(bits[9 + bits[9:].index(1):])
+    assert got["count"] == 80
+    assert got["window_cycles"] == 199
+    assert got["estimate_na"] == pytest.approx(2.010050, rel=1e-6)
+    assert got["error_pct"] == pytest.approx(0.502513, rel=1e-5)
 
 
-def test_inverted_dout_changes_the_count(tmp_path, capsys):
-    bits = pattern(2, 5, head=[0])
+def test_window_start_of_known_patterns():
+    assert loop_count.window_start(HELD) == 11
+    assert loop_count.window_start(BALANCED) == 1
+    assert loop_count.window_start([1, 1, 0, 0, 1, 0]) == 4
+    assert loop_count.window_start([0, 0, 0, 1, 1, 0]) == 3
+
+
+@pytest.mark.parametrize("bits", [[1] * 200, [0] * 200, [1] * 199 + [0]],
+                         ids=["always", "never", "falls once"])
+def test_no_window_fails(tmp_path, bits):
     write_run(tmp_path, bits)
+    with pytest.raises(loop_count.WaveError):
+        loop_figures(tmp_path)
+    assert run(tmp_path) == 1
+
+
+def test_range_h_takes_its_own_packet(tmp_path, capsys):
+    write_run(tmp_path, HELD, leakage=12.5)
+    assert run(tmp_path, range_bit=1) == 0
+    got = figures(capsys)
+    assert got["estimate_na"] == pytest.approx(12.69841, rel=1e-6)
+    assert got["error_pct"] == pytest.approx(1.587302, rel=1e-5)
+
+
+def test_inverted_dout_gives_the_inverted_count(tmp_path, capsys):
+    write_run(tmp_path, [1 - bit for bit in BALANCED])
     assert run(tmp_path) == 0
-    straight = figures(capsys)["count"]
-    write_run(tmp_path, [1 - bit for bit in bits])
+    got = figures(capsys)
+    assert got["count"] == 119
+    assert got["window_cycles"] == 198
+
+
+@pytest.mark.parametrize("decimator, difference", [(51, 3), (45, -3)])
+def test_decimator_difference_is_signed(tmp_path, capsys, decimator, difference):
+    write_run(tmp_path, HELD, decimator=decimator)
     assert run(tmp_path) == 0
-    assert figures(capsys)["count"] != straight
+    got = figures(capsys)
+    assert got["decimator_count"] == decimator
+    assert got["decimator_difference"] == difference
 
 
-def test_decimator_difference_is_signed(tmp_path, capsys):
-    bits = pattern(2, 5, head=[0])
-    count = sum(bits[loop_count.window_start(bits):])
-    write_run(tmp_path, bits, count=count + 3)
-    assert run(tmp_path) == 0
-    assert figures(capsys)["decimator_difference"] == 3
-
-
+# ------------------------------------------------------------------------------
+# Node terms
+# ------------------------------------------------------------------------------
+# Just before the rise of cycle c the node sits at
+# start_level - droop (c - 0.005) + rise (pulses before c).
 def test_threshold_sits_between_fired_and_idle_levels(tmp_path, capsys):
-    write_run(tmp_path, pattern(2, 5, head=[0]), step=0.002, droop=0.0008)
+    # fired cycles at start_level - 0.796 and - 0.396 mV, idle ones at
+    # + 0.004, + 0.404 and + 0.804 mV
+    write_run(tmp_path, BALANCED, start_level=1e-3)
     assert run(tmp_path) == 0
-    threshold = figures(capsys)["threshold_mv"]
-    assert -2.0 < threshold < 2.0
+    assert figures(capsys)["threshold_mv"] == pytest.approx(0.804, abs=1e-6)
+
+
+def test_threshold_follows_the_node_below_vref(tmp_path, capsys):
+    write_run(tmp_path, BALANCED, start_level=-2e-3)
+    assert run(tmp_path) == 0
+    assert figures(capsys)["threshold_mv"] == pytest.approx(-2.196, abs=1e-6)
+
+
+def test_step_and_corrected_count(tmp_path):
+    # the node falls 151.2 mV and rises 96 mV over the 189 cycles
+    write_run(tmp_path, HELD)
+    got = loop_figures(tmp_path)
+    assert got["window_start"] == 11
+    assert got["step_mv"] == pytest.approx(2.0, rel=1e-9)
+    assert got["corrected_count"] == pytest.approx(75.6, rel=1e-9)
+
+
+def test_corrected_count_of_a_balanced_run(tmp_path):
+    write_run(tmp_path, BALANCED, rise=2.5e-3, droop=1e-3)
+    got = loop_figures(tmp_path)
+    assert got["step_mv"] == pytest.approx(2.5, rel=1e-9)
+    assert got["corrected_count"] == pytest.approx(79.6, rel=1e-9)
+
+
+def test_clean_run_has_no_edge_or_reference_move(tmp_path, capsys):
+    write_run(tmp_path, HELD)
+    assert run(tmp_path) == 0
+    got = figures(capsys)
+    assert got["node_edge_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert got["vref_rise_uv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("kicks", [{30: 36e-6, 90: -52e-6}, {30: -52e-6, 90: 36e-6}],
+                         ids=["larger second", "larger first"])
+def test_vref_rise_takes_the_largest_kick_in_either_order(tmp_path, capsys, kicks):
+    write_run(tmp_path, HELD, kicks=kicks)
+    assert run(tmp_path) == 0
+    assert figures(capsys)["vref_rise_uv"] == pytest.approx(52.0, rel=1e-6)
+
+
+# The rise of cycle 11 opens the window, and the rises of cycles 12 to 200
+# end its cycles
+@pytest.mark.parametrize("kicks, worst", [
+    ({11: 500e-6, 60: 20e-6}, 20.0),
+    ({12: 45e-6, 100: 10e-6}, 45.0),
+    ({100: 10e-6, 200: 40e-6}, 40.0),
+], ids=["opening rise", "first cycle", "last cycle"])
+def test_vref_rise_covers_the_window_only(tmp_path, capsys, kicks, worst):
+    write_run(tmp_path, HELD, kicks=kicks)
+    assert run(tmp_path) == 0
+    assert figures(capsys)["vref_rise_uv"] == pytest.approx(worst, rel=1e-6)
 
 
 # ------------------------------------------------------------------------------
 # Supply shift
 # ------------------------------------------------------------------------------
-def test_supply_shift_both_orders(tmp_path, capsys):
-    write_run(tmp_path, pattern(40, 100, head=[0]), prefix="supply_low", step=0.002, droop=0.0008)
-    write_run(tmp_path, pattern(44, 100, head=[0]), prefix="supply_high", step=0.002, droop=0.00088)
+# From cycle 20 the low run holds 72 pulses and the high run 60. With a rise
+# of 2 mV the corrected densities are 180 droop / rise: 63 and 66.15.
+LOW_BITS = [1, 0, 1, 0, 0] * 40
+HIGH_BITS = [1, 0, 0] * 66 + [1, 0]
+
+
+def write_supply(folder, low, high):
+    for side, (bits, rise, droop, vdd) in (("low", low), ("high", high)):
+        write_run(folder, bits, prefix="supply_" + side, rise=rise, droop=droop, vdd=vdd)
+
+
+def test_supply_shift_known_answer(tmp_path, capsys):
+    write_supply(tmp_path, (LOW_BITS, 2e-3, 0.7e-3, 1.62), (HIGH_BITS, 2e-3, 0.735e-3, 1.98))
     assert run(tmp_path, "--supply") == 0
-    up = figures(capsys)["shift_pct"]
-    os.rename(tmp_path / "supply_low_wave.txt", tmp_path / "swap.txt")
-    os.rename(tmp_path / "supply_high_wave.txt", tmp_path / "supply_low_wave.txt")
-    os.rename(tmp_path / "swap.txt", tmp_path / "supply_high_wave.txt")
+    got = figures(capsys)
+    assert got["count_low"] == 72
+    assert got["count_high"] == 60
+    assert got["shift_pct"] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_supply_shift_swapped_runs(tmp_path, capsys):
+    write_supply(tmp_path, (HIGH_BITS, 2e-3, 0.735e-3, 1.62), (LOW_BITS, 2e-3, 0.7e-3, 1.98))
     assert run(tmp_path, "--supply") == 0
-    down = figures(capsys)["shift_pct"]
-    assert 5 < up < 15
-    assert -15 < down < -5
+    got = figures(capsys)
+    assert got["count_low"] == 60
+    assert got["count_high"] == 72
+    assert got["shift_pct"] == pytest.approx(-4.761905, rel=1e-5)
+
+
+def test_supply_shift_averages_the_step_of_both_runs(tmp_path, capsys):
+    # step 2.1 mV: densities 72 - 18 / 2.1 and 60 + 0.3 / 2.1
+    write_supply(tmp_path, (LOW_BITS, 2e-3, 0.7e-3, 1.62), (HIGH_BITS, 2.2e-3, 0.735e-3, 1.98))
+    assert run(tmp_path, "--supply") == 0
+    assert figures(capsys)["shift_pct"] == pytest.approx(-5.180180, rel=1e-6)
 
 
 def test_supply_correction_removes_node_change():
     # equal leakage, but the node ends one step higher in the high run
-    rises, droops = [2.0e-3] * 40, [-0.8e-3] * 140
-    low = (40, 0.0, rises, droops)
+    low = (40, 0.0, [2.0e-3] * 40, [-0.8e-3] * 140)
     high = (41, 2.8e-3, [2.0e-3] * 41, [-0.8e-3] * 139)
     assert loop_count.supply_shift(low, high) == pytest.approx(0.0, abs=1e-9)
 
@@ -150,16 +282,14 @@ def test_supply_shift_without_pulses_is_the_droop_ratio_in_both_orders():
     low = (0, -2.0e-3, [], [-11e-6] * 180)
     high = (0, -2.1e-3, [], [-11.5e-6] * 180)
     assert loop_count.supply_shift(low, high) == pytest.approx(5.0, rel=1e-9)
-    assert loop_count.supply_shift(high, low) == pytest.approx(100 * (2.0 / 2.1 - 1), rel=1e-9)
+    assert loop_count.supply_shift(high, low) == pytest.approx(-4.761905, rel=1e-5)
 
 
 def test_supply_shift_takes_the_step_from_the_run_with_a_pulse():
-    # one pulse of 2.2 mV less the droop in the low run; none in the high run
+    # a step of 2.215 mV: densities 1 + 0.4 / 2.215 and 2.9 / 2.215
     low = (1, -0.4e-3, [2.2e-3], [-15e-6] * 179)
     high = (0, -2.9e-3, [], [-16e-6] * 180)
-    step = 2.2e-3 + 15e-6
-    want = 100 * ((2.9e-3 / step) / (1 + 0.4e-3 / step) - 1)
-    assert loop_count.supply_shift(low, high) == pytest.approx(want, rel=1e-9)
+    assert loop_count.supply_shift(low, high) == pytest.approx(10.89866, rel=1e-6)
 
 
 def test_supply_shift_needs_idle_cycles_and_leakage():
@@ -172,115 +302,146 @@ def test_supply_shift_needs_idle_cycles_and_leakage():
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
-def test_missing_wave_fails(tmp_path):
-    assert run(tmp_path) == 1
+def damage_wave(folder, change, prefix="loop"):
+    path = os.path.join(folder, prefix + "_wave.txt")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    with open(path, "w") as handle:
+        handle.write("\n".join(change(lines)) + "\n")
 
 
-@pytest.mark.parametrize("line, damage", [
-    (40, lambda text: text.replace(text.split()[2], "nonsense")),
-    (40, lambda text: " ".join(text.split()[:-1])),
-    (0, lambda text: text.replace("v(n11)", "v(other)")),
-], ids=["garbled value", "short line", "missing column"])
-def test_damaged_wave_fails(tmp_path, line, damage):
-    write_run(tmp_path, pattern(2, 5, head=[0]))
-    path = tmp_path / "loop_wave.txt"
-    lines = path.read_text().splitlines()
-    lines[line] = damage(lines[line])
-    path.write_text("\n".join(lines) + "\n")
+def replace_field(lines, number, column, text):
+    fields = lines[number].split()
+    fields[column] = text
+    return lines[:number] + [" ".join(fields)] + lines[number + 1:]
+
+
+WAVE_DAMAGE = {
+    "empty file":       lambda lines: [],
+    "header only":      lambda lines: lines[:1],
+    "truncated file":   lambda lines: lines[:len(lines) // 2],
+    "line cut short":   lambda lines: lines[:-1] + [lines[-1][:20]],
+    "non-numeric":      lambda lines: replace_field(lines, 40, 2, "0.55x"),
+    "nan in dout":      lambda lines: replace_field(lines, 40, 1, "nan"),
+    "inf on the node":  lambda lines: replace_field(lines, 40, 2, "inf"),
+    "no dout":          lambda lines: [lines[0].replace("v(dout)", "v(other)")] + lines[1:],
+    "no node":          lambda lines: [lines[0].replace(NODE, "v(other)")] + lines[1:],
+    "no vref":          lambda lines: [lines[0].replace(REFERENCE, "v(other)")] + lines[1:],
+    "no count bit":     lambda lines: [lines[0].replace("v(n11)", "v(other)")] + lines[1:],
+    "repeated column":  lambda lines: [lines[0] + " v(dout)"] + [line + " 0" for line in lines[1:]],
+    "time runs back":   lambda lines: lines[:30] + [lines[31], lines[30]] + lines[32:],
+}
+
+
+@pytest.mark.parametrize("damage", sorted(WAVE_DAMAGE))
+def test_damaged_wave_fails(tmp_path, capsys, damage):
+    write_run(tmp_path, HELD)
+    damage_wave(tmp_path, WAVE_DAMAGE[damage])
+    with pytest.raises(loop_count.WaveError):
+        loop_figures(tmp_path)
     assert run(tmp_path) == 1
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert out.err.startswith("loop_count: ")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "leakage_na = 1\n",
+    "vdd = 1.8\n",
+    "leakage_na = one\nvdd = 1.8\n",
+    "leakage_na = 1\nvdd\n",
+    "leakage_na = nan\nvdd = 1.8\n",
+    "leakage_na = 1\nvdd = 0\n",
+    "leakage_na = -1\nvdd = 1.8\n",
+], ids=["empty", "no vdd", "no leakage", "word", "no value", "nan", "zero supply", "negative leakage"])
+def test_damaged_figures_fail(tmp_path, capsys, text):
+    write_run(tmp_path, HELD)
+    (tmp_path / "loop_figures.txt").write_text(text)
+    with pytest.raises(loop_count.WaveError):
+        loop_figures(tmp_path)
+    assert run(tmp_path) == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_half_level_dout_fails(tmp_path):
-    write_run(tmp_path, pattern(2, 5, head=[0]), vdd=1.8)
-    path = tmp_path / "loop_figures.txt"
-    path.write_text("leakage_na = 1\nvdd = 3.6\n")
+    write_run(tmp_path, HELD, vdd=1.8)
+    (tmp_path / "loop_figures.txt").write_text("leakage_na = 1\nvdd = 3.6\n")
     assert run(tmp_path) == 1
 
 
-def test_no_window_fails(tmp_path):
-    write_run(tmp_path, pattern(2, 5, head=[0]))
-    path = tmp_path / "loop_wave.txt"
-    text = path.read_text().splitlines()
-    header, rows = text[0], [line.split() for line in text[1:]]
-    for row in rows:
-        row[1] = "1.8"
-    path.write_text(header + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+def test_missing_files_fail(tmp_path):
     assert run(tmp_path) == 1
+    write_run(tmp_path, HELD)
+    os.remove(tmp_path / "loop_figures.txt")
+    assert run(tmp_path) == 1
+
+
+def test_damaged_supply_run_fails(tmp_path, capsys):
+    write_supply(tmp_path, (LOW_BITS, 2e-3, 0.7e-3, 1.62), (HIGH_BITS, 2e-3, 0.735e-3, 1.98))
+    damage_wave(tmp_path, WAVE_DAMAGE["truncated file"], prefix="supply_high")
+    assert run(tmp_path, "--supply") == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_missing_range_fails(tmp_path, monkeypatch):
-    write_run(tmp_path, pattern(2, 5, head=[0]))
+    write_run(tmp_path, HELD)
     monkeypatch.delenv("SIGNOFF_RANGE", raising=False)
     assert loop_count.main(["--dir", str(tmp_path)]) == 1
     assert loop_count.main(["--dir", str(tmp_path), "--range", "2"]) == 1
 
 
 # ------------------------------------------------------------------------------
-# Kickback figures
+# Node edges
 # ------------------------------------------------------------------------------
-def edge_wave(bits, bumps=None, vref_steps=None, droop_per_s=400.0):
+def edge_wave(bits, bumps=None, droop_per_s=400.0):
     """Node on a straight droop with bumps (cycle: volts at 0.5 us after the
-    rise) and V_REF with steps (cycle: volts, from 100 ns before the rise to
-    50 ns after it)."""
+    rise), sampled every 20 ns."""
     bumps = bumps or {}
-    vref_steps = vref_steps or {}
-    time, node, vref = [], [], []
+    time, node = [], []
     step = 0.02e-6
-    end = k.CYCLE0_S + (len(bits) + 1) * k.PERIOD_S
-    count = int(end / step) + 1
-    for index in range(count):
-        t = index * step
-        cycle = int((t - k.CYCLE0_S) // k.PERIOD_S)
-        offset = t - k.CYCLE0_S - cycle * k.PERIOD_S
-        level = VREF - droop_per_s * t
+    end = FIRST_EDGE + (len(bits) + 1) * PERIOD
+    for index in range(int(end / step) + 1):
+        now = index * step
+        cycle = int((now - FIRST_EDGE) // PERIOD)
+        offset = now - FIRST_EDGE - cycle * PERIOD
+        level = VREF - droop_per_s * now
         if cycle in bumps and abs(offset - 0.5e-6) < 0.5 * step:
             level += bumps[cycle]
-        time.append(t)
+        time.append(now)
         node.append(level)
-        if offset > k.PERIOD_S - 0.1e-6:
-            vref.append(VREF + vref_steps.get(cycle + 1, 0.0))
-        elif offset < 0.05e-6:
-            vref.append(VREF + vref_steps.get(cycle, 0.0))
-        else:
-            vref.append(VREF)
-    columns = {"time": time, loop_count.NODE: node, loop_count.VREF: vref}
-    return columns, "time"
+    return {"time": time, NODE: node}, "time"
 
 
-def test_edge_departure_finds_the_largest_bump_in_either_order():
-    bits = [0, 1] * (k.CYCLES // 2)
-    for bumps in ({4: 0.3e-3, 10: 0.7e-3}, {4: 0.7e-3, 10: 0.3e-3}):
-        columns, scale = edge_wave(bits, bumps=bumps)
-        assert loop_count.edge_departure(columns, scale, bits, 2) == pytest.approx(0.7e-3, rel=1e-3)
+ALTERNATE = [0, 1] * 100
+
+
+@pytest.mark.parametrize("bumps", [{4: 0.3e-3, 10: 0.7e-3}, {4: 0.7e-3, 10: 0.3e-3},
+                                   {4: 0.3e-3, 10: -0.7e-3}, {4: -0.7e-3, 10: 0.3e-3}],
+                         ids=["larger second", "larger first", "dip second", "dip first"])
+def test_edge_departure_takes_the_largest_bump_in_either_order(bumps):
+    columns, scale = edge_wave(ALTERNATE, bumps=bumps)
+    assert loop_count.edge_departure(columns, scale, ALTERNATE, 2) == pytest.approx(0.7e-3, rel=1e-6)
 
 
 def test_edge_departure_ignores_cycles_with_a_share():
-    bits = [0, 1] * (k.CYCLES // 2)
-    columns, scale = edge_wave(bits, bumps={5: 2e-3, 8: 0.2e-3})
-    assert loop_count.edge_departure(columns, scale, bits, 2) == pytest.approx(0.2e-3, rel=1e-3)
+    columns, scale = edge_wave(ALTERNATE, bumps={5: 2e-3, 8: 0.2e-3})
+    assert loop_count.edge_departure(columns, scale, ALTERNATE, 2) == pytest.approx(0.2e-3, rel=1e-6)
+
+
+def test_edge_departure_ignores_cycles_before_the_window():
+    columns, scale = edge_wave(ALTERNATE, bumps={2: 2e-3, 8: 0.2e-3})
+    assert loop_count.edge_departure(columns, scale, ALTERNATE, 3) == pytest.approx(0.2e-3, rel=1e-6)
+    assert loop_count.edge_departure(columns, scale, ALTERNATE, 2) == pytest.approx(2e-3, rel=1e-6)
 
 
 def test_edge_departure_of_a_clean_droop_is_zero():
-    bits = [0, 1] * (k.CYCLES // 2)
-    columns, scale = edge_wave(bits)
-    assert loop_count.edge_departure(columns, scale, bits, 2) < 1e-9
+    columns, scale = edge_wave(ALTERNATE)
+    assert loop_count.edge_departure(columns, scale, ALTERNATE, 2) < 1e-9
 
 
 def test_edge_departure_needs_a_cycle_without_a_share():
-    bits = [1] * k.CYCLES
+    bits = [1] * 200
     columns, scale = edge_wave(bits)
     with pytest.raises(loop_count.WaveError):
         loop_count.edge_departure(columns, scale, bits, 2)
-
-
-def test_vref_before_rise_finds_the_largest_move_in_either_order():
-    bits = [0, 1] * (k.CYCLES // 2)
-    for steps in ({20: 50e-6, 30: -150e-6}, {20: -150e-6, 30: 50e-6}):
-        columns, scale = edge_wave(bits, vref_steps=steps)
-        assert loop_count.vref_before_rise(columns, scale, 2) == pytest.approx(150e-6, rel=1e-3)
-
-
-def test_vref_before_rise_skips_cycles_before_the_window():
-    bits = [0, 1] * (k.CYCLES // 2)
-    columns, scale = edge_wave(bits, vref_steps={3: 1e-3, 40: 20e-6})
-    assert loop_count.vref_before_rise(columns, scale, 10) == pytest.approx(20e-6, rel=1e-3)
