@@ -10,6 +10,7 @@ markers."""
 import argparse
 import csv
 import datetime
+import math
 import os
 import subprocess
 import sys
@@ -40,18 +41,26 @@ def read_rows(paths):
                     raise TableError("%s has columns %s, not %s" % (path, reader.fieldnames, COLUMNS))
                 for line, row in enumerate(reader, start=2):
                     try:
-                        rows.append({
+                        if None in row:
+                            raise ValueError("extra fields")
+                        value = {
                             "corner": row["corner"],
                             "range": row["range"],
                             "temp_c": int(row["temp_c"]),
                             "leakage_na": float(row["leakage_na"]),
                             "code": int(row["code"]),
                             "ideal_code": float(row["ideal_code"]),
-                        })
+                        }
+                        if not math.isfinite(value["leakage_na"]) or not math.isfinite(value["ideal_code"]):
+                            raise ValueError("not finite")
                     except (TypeError, ValueError):
                         raise TableError("%s line %d cannot be read: %s" % (path, line, row))
+                    rows.append(value)
         except OSError as error:
             raise TableError("cannot read %s: %s" % (path, error))
+    points = [(row["corner"], row["range"], row["temp_c"]) for row in rows]
+    if len(set(points)) != len(points):
+        raise TableError("the transfer gives a corner, range and temperature more than once")
     found = {(row["corner"], row["range"]) for row in rows}
     wanted = {(corner, name) for corner in CORNERS for name in WINDOWS}
     if found != wanted:
@@ -80,7 +89,10 @@ def linearity(rows, corner, name):
     chosen = [row for row in rows if row["corner"] == corner and row["range"] == name]
     points = [(row["leakage_na"], row["code"]) for row in chosen]
     slope, offset = straight_line(points)
-    ideal_slope = chosen[0]["ideal_code"] / chosen[0]["leakage_na"]
+    # The ideal codes are rounded to 0.01, so their slope is fitted over
+    # every row rather than read from one.
+    ideal_slope = (sum(row["leakage_na"] * row["ideal_code"] for row in chosen)
+                   / sum(row["leakage_na"] ** 2 for row in chosen))
     inl = max(abs(code - (slope * leakage + offset)) for leakage, code in points)
     worst = max((100.0 * (row["code"] / row["ideal_code"] - 1.0) for row in chosen), key=abs)
     return {"gain_pct": 100.0 * (slope / ideal_slope - 1.0), "offset": offset, "inl": inl, "worst_pct": worst}
