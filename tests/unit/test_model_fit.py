@@ -1,0 +1,92 @@
+# ==============================================================================
+# test_model_fit.py   Known answers for the model's packet fit
+# ==============================================================================
+
+import math
+import os
+import sys
+import types
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "scripts"))
+import model_bench  # noqa: E402
+
+# A 1.50 V VRI gives a span of 0.9 V from V_REF (0.55 V) to V_PRE (1.45 V).
+# Both packets share into a node of 2.49 pF.
+SPAN   = 0.9
+C_NODE = 2.49e-12
+
+# Range L: 10 fF in series with the node is 9.96 fF. A swing of 0.6 V is two
+# thirds of the span, so tau is 1 us / ln 3. The node sits 20 mV above V_REF
+# as the share closes, so the packet is 9.96 fF times 0.58 V.
+PACKET_L = {"q": 5.7768e-15, "swing": 0.6, "offset": 0.02}
+
+# Range H: 166 fF in series with the node is 155.625 fF. A swing of 0.45 V
+# is half the span, so tau is 1 us / ln 2. The node sits 10 mV below V_REF,
+# so the packet is 155.625 fF times 0.46 V.
+PACKET_H = {"q": 71.5875e-15, "swing": 0.45, "offset": -0.01}
+
+
+# ------------------------------------------------------------------------------
+# Known packets
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("packet, c_dac, tau", [
+    (PACKET_L, 10e-15, 0.9102392e-6),
+    (PACKET_H, 166e-15, 1.4426950e-6),
+], ids=["range L", "range H"])
+def test_fit_gives_back_the_packet(packet, c_dac, tau):
+    got_c_dac, got_tau = model_bench.fit_packet(packet, C_NODE, SPAN)
+    assert got_c_dac == pytest.approx(c_dac, rel=1e-9)
+    assert got_tau == pytest.approx(tau, rel=1e-7)
+
+
+def test_offset_below_vref_adds_drive():
+    # the same charge over 0.62 V of drive instead of 0.58 V
+    packet = dict(PACKET_L, offset=-0.02)
+    c_dac, _ = model_bench.fit_packet(packet, C_NODE, SPAN)
+    assert c_dac == pytest.approx(9.352415e-15, rel=1e-6)
+
+
+def test_parameters_of_both_ranges():
+    corner = types.SimpleNamespace(vri=1.5)
+    packets = {0: PACKET_L, 1: PACKET_H}
+    parameters, taus = model_bench.model_parameters(corner, C_NODE, 1e-9, 2e-3, 5e-3, packets)
+    assert parameters["v_ref"] == pytest.approx(0.55, rel=1e-12)
+    assert parameters["v_pre"] == pytest.approx(1.45, rel=1e-12)
+    assert parameters["c_dac_l"] == pytest.approx(10e-15, rel=1e-9)
+    assert parameters["c_dac_h"] == pytest.approx(166e-15, rel=1e-9)
+    assert parameters["threshold"] == 2e-3
+    # 1 nA on 2.49 pF droops 0.3976 mV in the 0.99 us before the read
+    assert parameters["release_step"] == pytest.approx(5.397590e-3, rel=1e-6)
+    assert taus[0] == pytest.approx(0.9102392e-6, rel=1e-7)
+    assert taus[1] == pytest.approx(1.4426950e-6, rel=1e-7)
+
+
+# ------------------------------------------------------------------------------
+# Impossible packets
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("change, c_node, span", [
+    ({"swing": 0.95}, C_NODE, SPAN),
+    ({"swing": 0.9}, C_NODE, SPAN),
+    ({"swing": 0.0}, C_NODE, SPAN),
+    ({"swing": -0.1}, C_NODE, SPAN),
+    ({"offset": 0.7}, C_NODE, SPAN),
+    ({"offset": 0.6}, C_NODE, SPAN),
+    ({"q": 1.74e-12}, C_NODE, SPAN),
+    ({"q": 1.25e-12, "swing": 0.5, "offset": 0.0}, 2.5e-12, SPAN),
+    ({"q": 0.0}, C_NODE, SPAN),
+    ({"q": -5.7768e-15}, C_NODE, SPAN),
+    ({"q": math.nan}, C_NODE, SPAN),
+    ({"swing": math.nan}, C_NODE, SPAN),
+    ({"offset": math.nan}, C_NODE, SPAN),
+    ({}, math.nan, SPAN),
+    ({}, C_NODE, -SPAN),
+], ids=["swing above span", "swing equal to span", "no swing", "negative swing",
+        "negative drive", "no drive", "packet larger than node", "packet equal to node",
+        "no packet", "negative packet", "nan packet", "nan swing", "nan offset", "nan node",
+        "negative span"])
+def test_impossible_packet_fails(change, c_node, span):
+    packet = dict(PACKET_L, **change)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.fit_packet(packet, c_node, span)
