@@ -31,21 +31,23 @@ PACKET_H = {"q": 71.5875e-15, "swing": 0.45, "offset": -0.01}
 # ------------------------------------------------------------------------------
 # Known packets
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("packet, c_dac, tau", [
-    (PACKET_L, 10e-15, 0.9102392e-6),
-    (PACKET_H, 166e-15, 1.4426950e-6),
+# Figures are compared in fF, us and mV, because pytest.approx also allows
+# an absolute 1e-12 that would pass any capacitance in farads.
+@pytest.mark.parametrize("packet, c_dac_ff, tau_us", [
+    (PACKET_L, 10.0, 0.9102392),
+    (PACKET_H, 166.0, 1.4426950),
 ], ids=["range L", "range H"])
-def test_fit_gives_back_the_packet(packet, c_dac, tau):
-    got_c_dac, got_tau = model_bench.fit_packet(packet, C_NODE, SPAN)
-    assert got_c_dac == pytest.approx(c_dac, rel=1e-9)
-    assert got_tau == pytest.approx(tau, rel=1e-7)
+def test_fit_gives_back_the_packet(packet, c_dac_ff, tau_us):
+    c_dac, tau = model_bench.fit_packet(packet, C_NODE, SPAN)
+    assert c_dac * 1e15 == pytest.approx(c_dac_ff, rel=1e-9)
+    assert tau * 1e6 == pytest.approx(tau_us, rel=1e-7)
 
 
 def test_offset_below_vref_adds_drive():
     # the same charge over 0.62 V of drive instead of 0.58 V
     packet = dict(PACKET_L, offset=-0.02)
     c_dac, _ = model_bench.fit_packet(packet, C_NODE, SPAN)
-    assert c_dac == pytest.approx(9.352415e-15, rel=1e-6)
+    assert c_dac * 1e15 == pytest.approx(9.352415, rel=1e-6)
 
 
 def test_parameters_of_both_ranges():
@@ -54,13 +56,13 @@ def test_parameters_of_both_ranges():
     parameters, taus = model_bench.model_parameters(corner, C_NODE, 1e-9, 2e-3, 5e-3, packets)
     assert parameters["v_ref"] == pytest.approx(0.55, rel=1e-12)
     assert parameters["v_pre"] == pytest.approx(1.45, rel=1e-12)
-    assert parameters["c_dac_l"] == pytest.approx(10e-15, rel=1e-9)
-    assert parameters["c_dac_h"] == pytest.approx(166e-15, rel=1e-9)
+    assert parameters["c_dac_l"] * 1e15 == pytest.approx(10.0, rel=1e-9)
+    assert parameters["c_dac_h"] * 1e15 == pytest.approx(166.0, rel=1e-9)
     assert parameters["threshold"] == 2e-3
     # 1 nA on 2.49 pF droops 0.3976 mV in the 0.99 us before the read
-    assert parameters["release_step"] == pytest.approx(5.397590e-3, rel=1e-6)
-    assert taus[0] == pytest.approx(0.9102392e-6, rel=1e-7)
-    assert taus[1] == pytest.approx(1.4426950e-6, rel=1e-7)
+    assert parameters["release_step"] * 1e3 == pytest.approx(5.397590, rel=1e-6)
+    assert taus[0] * 1e6 == pytest.approx(0.9102392, rel=1e-7)
+    assert taus[1] * 1e6 == pytest.approx(1.4426950, rel=1e-7)
 
 
 # ------------------------------------------------------------------------------
