@@ -11,7 +11,7 @@ logs=$work/logs/sky130hd/addleak_digital/base
 reports=$work/reports/sky130hd/addleak_digital/base
 liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd
 rcx=$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A
-derate_pct=5
+derate_setting=5
 
 fail() {
     echo "flow: $*" >&2
@@ -72,14 +72,30 @@ if {$env(ROLE) eq "timing"} {
     set_timing_derate -early -cell_delay -net_delay [expr {1.0 - $derate}]
     set_timing_derate -late  -cell_delay -net_delay [expr {1.0 + $derate}]
     report_checks -path_delay max -group_path_count 5 -format full_clock_expanded -fields {slew cap} \
-        > $env(OUT)_setup.rpt
+        -digits 4 > $env(OUT)_setup.rpt
     report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -fields {slew cap} \
-        > $env(OUT)_hold.rpt
+        -digits 4 > $env(OUT)_hold.rpt
     report_check_types -max_slew -max_capacitance -violators > $env(OUT)_electrical.rpt
     set electrical [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count]}]
     if {$electrical > 0} { error "$electrical slew or capacitance violations" }
-    puts "setup_slack_ns = [sta::worst_slack -max]"
-    puts "hold_slack_ns = [sta::worst_slack -min]"
+
+    # The worst setup and hold paths are reported again, with and without
+    # the derate, so that the derate is read back from their delays. Six
+    # digits keep the rounding of a 1 ns path far below 0.01 %.
+    foreach delay {max min} {
+        set worst [lindex [find_timing_paths -path_delay $delay -group_path_count 1 -sort_by_slack] 0]
+        set through($delay) {}
+        foreach point [get_property $worst points] {
+            lappend through($delay) -through [get_property $point pin]
+        }
+    }
+    foreach state {derated plain} {
+        if {$state eq "plain"} { unset_timing_derate }
+        foreach delay {max min} {
+            report_checks -path_delay $delay {*}$through($delay) -format full_clock_expanded \
+                -fields {slew cap} -digits 6 > $env(OUT)_${delay}_$state.rpt
+        }
+    }
 } else {
     # COMP and RECHARGE change at most once a cycle. RST_N and RANGE stay put.
     set_power_activity -input_ports {comp} -activity 1.0 -duty 0.5 -clock CLK
@@ -107,7 +123,7 @@ EOF
 session() {
     local corner=$1 role=$2 lib=$3 rc=$4
     RESULTS=$results SDC=$root/flow/constraint.sdc LIBERTY=${liberty}__$lib.lib RCX=$rcx.$rc.calibre \
-        ROLE=$role DERATE_PCT=$derate_pct OUT=$work/$corner \
+        ROLE=$role DERATE_PCT=$derate_setting OUT=$work/$corner \
         openroad -exit -no_init -threads 2 "$work/session.tcl" >"$work/$corner.log" 2>&1 || {
         tail -n 5 "$work/$corner.log" >&2
         fail "the $corner session stopped (build/flow/$corner.log)"
@@ -125,20 +141,25 @@ figure() {
     echo "$value"
 }
 
+report_figure() {
+    python3 "$root/scripts/sta_report.py" "$@" || fail "the timing reports cannot be read (build/flow/*.rpt)"
+}
+
 session slow    timing ss_100C_1v60 max
 session fast    timing ff_n40C_1v95 min
 session typical power  tt_025C_1v80 nom
 
-worst() {
-    python3 -c 'import sys; print(f"{min(map(float, sys.argv[1:])):.3f}")' "$@"
-}
+# worst slack over both corners, and the smallest derate read back
+setup_slack_ns=$(report_figure slack --kind max "$work/slow_setup.rpt" "$work/fast_setup.rpt")
+hold_slack_ns=$(report_figure slack --kind min "$work/slow_hold.rpt" "$work/fast_hold.rpt")
+derate_pct=$(report_figure derate "$work/slow_max_derated.rpt" "$work/slow_max_plain.rpt" \
+    "$work/slow_min_derated.rpt" "$work/slow_min_plain.rpt" \
+    "$work/fast_max_derated.rpt" "$work/fast_max_plain.rpt" \
+    "$work/fast_min_derated.rpt" "$work/fast_min_plain.rpt")
+number setup_slack_ns "$setup_slack_ns"
+number hold_slack_ns "$hold_slack_ns"
+number derate_pct "$derate_pct"
 
-slow_setup=$(figure slow setup_slack_ns)
-fast_setup=$(figure fast setup_slack_ns)
-slow_hold=$(figure slow hold_slack_ns)
-fast_hold=$(figure fast hold_slack_ns)
-setup_slack_ns=$(worst "$slow_setup" "$fast_setup")
-hold_slack_ns=$(worst "$slow_hold" "$fast_hold")
 power_uw=$(python3 -c 'import json, sys; print("%.3f" % (json.load(open(sys.argv[1]))["Total"]["total"] * 1e6))' \
     "$work/typical_power.json") || fail "no total in typical_power.json"
 number power_uw "$power_uw"
