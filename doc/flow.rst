@@ -68,9 +68,19 @@ routing, fill and GDS) with WORK_HOME set to build/flow, and then times the
 routed design in three OpenROAD sessions of its own. Each session reads
 6_final.odb, exactly one Liberty file and the committed SDC, extracts the
 routed nets with OpenRCX and checks with check_setup that every endpoint is
-constrained. The slow and fast sessions apply the derate and report setup
-and hold slack, and the typical session reports power, area and die size. A
-run takes about 90 s on two threads. The script exits non-zero with a line
+constrained. The slow and fast sessions apply the derate and write their
+setup and hold path reports, and the typical session reports power, area and
+die size. A run takes about 90 s on two threads.
+
+The figures are read from the timer's reports by scripts/sta_report.py.
+Setup and hold slack are the smallest slack of any path in the slow and fast
+reports. The worst setup path and the worst hold path of each corner are
+reported once more with six digits, first with the derate and then with it
+removed (unset_timing_derate), through the same pins. The derate printed is
+the change of the path's summed cell and net delays (launch clock included),
+late on the setup path and early on the hold path, and the smallest of the
+four is printed. A flow that loses its derate therefore prints 0, and a
+report that cannot be read stops the run. The script exits non-zero with a line
 starting ``flow:`` on stderr when a step fails, when the flow writes under
 $FLOW_HOME, when a report is missing or when a figure is not a number. Slew
 or capacitance violations at either timing corner also fail the run.
@@ -190,7 +200,7 @@ they can, and RST_N and RANGE do not toggle.
 ---------
 
 The figures below were printed by ``signoff sim signoff/addleak.toml flow``
-(which runs ``make -s flow``) on commit 273d572. Setup and hold slack are
+(which runs ``make -s flow``) on commit d6f498e. Setup and hold slack are
 the worst over the slow and fast corners, and each row with a limit was
 judged met.
 
@@ -209,7 +219,7 @@ judged met.
    * - setup_slack_ns
      - 48.451
      - at least 0
-     - COMP to the sampler, slow corner
+     - the sampler to the recharge port, slow corner
    * - hold_slack_ns
      - 0.171
      - at least 0
@@ -217,7 +227,7 @@ judged met.
    * - derate_pct
      - 5
      - at least 5
-     - derate of the timing sessions
+     - derate read back from the worst setup and hold paths
    * - area_um2
      - 2907.8
      -
