@@ -405,3 +405,33 @@ a copy, and each says in its first lines that it is a deliberate test bug.
    * - tests/faults/logic-range-mid-window.patch
      - RANGE applied in the middle of a window (logic)
      - logic_bench_failures
+
+6 Measurement scripts
+---------------------
+
+The landed design's review found that the project's measuring scripts were
+tested against their own rules, or not at all. The finding is entered below
+with its fix and the tests that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D6
+     - the loop count's test took its expected count from the script's
+       window rule, the transfer's line fit, the model's packet fit and the
+       flow's worst slack had no test, and flow_derate printed the flow
+       script's setting, so a wrong rule, fit or pick could pass
+     - medium
+     - tests with hand-worked answers, each worst pick in both orders, and
+       damaged inputs that must stop the script. The flow reads its slack
+       from the path reports and its derate back from the worst paths with
+       and without it (doc/flow.rst).
+     - tests/unit/test_loop_count.py, test_transfer_table.py,
+       test_model_fit.py and test_sta_report.py on the cases in
+       tests/cases; row flow_derate
