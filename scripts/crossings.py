@@ -42,7 +42,8 @@ BLOCKS = [
     (CONFIG,                             "phases",     {"range": 0}, ("clk_s_delay_ns", "share_after_clk_s_ns",
                                                                       "share_before_clk_fall_ns", "stale_share_pct",
                                                                       "level_spread_mv", "reset_residual_mv",
-                                                                      "vref_drift_mv")),
+                                                                      "vref_drift_mv", "vrst_settle_mv",
+                                                                      "chg_excess_ns")),
 ]
 
 CORNER_VDD = {"typical": 1.80, "slow": 1.62, "fast": 1.98}
@@ -50,7 +51,8 @@ NO_SUPPLY  = {"diode"}
 
 # the loop and the dac run at each range's upper temperature in every case
 RANGES  = {"L": (0, 85), "H": (1, 125)}
-WHOLE   = {"dac": ("q_fc", "swing_v"), "loop": ("count", "error_pct", "estimate_na")}
+WHOLE   = {"dac": ("q_fc", "swing_v"),
+           "loop": ("count", "error_pct", "estimate_na", "vref_departure_mv", "reset_junction_mv")}
 WORKERS = 4
 MINUTES = 30
 REPORT  = os.path.join(ROOT, "doc", "crossings.rst")
@@ -208,8 +210,9 @@ def job(case, config, bench, settings, names, range_bit=None):
         problems = errors(text)
         if problems:
             raise CrossingError("%s/run.log: %s" % (source, "; ".join(problems[:3])))
+    # the deck prints the reference's figures, loop_count the count's
     if bench == "loop":
-        text = loop_post(folder, range_bit)
+        text += "\n" + loop_post(folder, range_bit)
     try:
         return figures(text, names)
     except CrossingError as error:
