@@ -13,7 +13,7 @@ slower transistors and the lower supply on top.
 
 Fix: the detecting inverter is skewed so that it trips close to VDD less the
 PMOS threshold (NMOS 0.42 um by 8 um, PMOS 2 um by 0.5 um). The delay then
-goes as RC ln(VDD / |Vtp|), and at ss, 40 C and 1.62 V the larger threshold
+goes as RC ln(VDD / \|Vtp\|), and at ss, 40 C and 1.62 V the larger threshold
 and the lower supply shorten it by about as much as R and C lengthen it. The
 resistor was shortened to 205 um to bring typical back to 175 ns. The phases
 bench now gives 173 ns at typical, 189 ns at slow and 158 ns at fast, on the
