@@ -8,7 +8,9 @@ The findings below were found in the plan before any circuit existed. Each
 finding names its failing case, its severity, the fix taken (or why none was taken) and the
 bench, row or test that covers it. Rows are those of signoff/addleak.toml and
 its locked limits. A finding whose part is not built yet stands in
-signoff/pending.
+signoff/pending. The tables give design values and limits only. The figures
+of every row are in the README's results table, which names the sign-off run
+that made them.
 
 .. list-table::
    :header-rows: 1
@@ -26,10 +28,9 @@ signoff/pending.
      - the groups charge with a bank of 316 DAC units through R_BANK
        (res_high_po, 0.35 um by 360 um) for exactly the CLK low phase, from
        V_REF toward V_PRE, so R and C cancel in the packet (Section 3)
-     - dac bench q_fc at every corner; rows estimate_L and estimate_H, met
-       on the first attempt (doc/corner_attempts.rst), +4.5% and -1.3% in
-       range L and +0.4% and +3.3% in range H at slow and fast with the
-       drawn core extracted; the crossed sections by make crossings
+     - dac bench q_fc at every corner; rows estimate_L and estimate_H with
+       the drawn core extracted, and the attempts in
+       doc/corner_attempts.rst; the crossed sections by make crossings
    * - R2
      - the loop settles at V_REF plus the offset, so a window opened at
        release carries the offset as charge (0.75% per mV in range L)
@@ -45,9 +46,9 @@ signoff/pending.
      - a share that opens before RECHARGE settles delivers most of a packet
        on the previous decision (-44% in range L)
      - high
-     - the share opens 60 to 97 ns after CLK_S and closes 458 to 663 ns
-       before CLK falls over the corners (phase_gen delays 2 and 3)
-     - phases bench, rows phases_stale_share (0.002% at most),
+     - the share opens at least 50 ns after CLK_S and closes at least
+       100 ns before CLK falls at every corner (phase_gen delays 2 and 3)
+     - phases bench, rows phases_stale_share (at most 0.5% of a packet),
        phases_share_after_sample and phases_share_before_fall; planted fault
        tests/faults/share-before-sample.patch
    * - R4
@@ -62,13 +63,11 @@ signoff/pending.
      - an inner range L unit adds 0.5 to 1.1 fF of top-plate wire
      - medium
      - the L unit sits at the array edge beside its switches, and Q_NOM is
-       taken again from the extracted DAC; the schematic's wire loads equal
-       the extracted ones (3.9 fF and 15.6 fF), so one Q_NOM serves both
-       within 0.4%
-     - row dac_l_extra of the DAC's own configuration (4.36 fF at typical
-       against 4.8 fF); planted layout fault
-       tests/faults/dac-l-unit-at-centre.patch, which adds 0.8 fF and fails
-       it; dac bench on the schematic and on the extracted netlist
+       taken again from the extracted DAC; the schematic carries the
+       extracted top-plate wire loads, so one Q_NOM serves both
+     - row dac_l_extra of the DAC's own configuration (at most 4.8 fF);
+       planted layout fault tests/faults/dac-l-unit-at-centre.patch, which
+       fails it; dac bench on the schematic and on the extracted netlist
    * - R6
      - a standard PMOS reset switch is below threshold at ss, 1.62 V
      - medium
@@ -90,19 +89,19 @@ signoff/pending.
        the kick local and alike on both sides, and the buffer isolates the
        node
      - comparator bench at 1.62, 1.80 and 1.98 V, row
-       comparator_supply_shift (0.12 mV at most at 0.55 V); supply_shift_L
+       comparator_supply_shift (within 1 mV); supply_shift_L
    * - R9
      - loop run time was assumed
      - medium
-     - loop runs are timed at each corner; with the bank they take about
-       175 s alone at typical, so the 60 s budget is missed
+     - loop runs are timed at each corner against the 60 s budget, which
+       the loop with the bank misses
      - README, section on run time
    * - R10
      - a sampler placed 50 ns after CLK could catch a slow decision
      - low
-     - CLK_S 158 to 189 ns after CLK over the corners, from an RC delay
+     - CLK_S 150 to 200 ns after CLK at every corner, from an RC delay
        read by an inverter that trips at VDD less the PMOS threshold, and a
-       comparator that resolves 10 uV in 9.2 ns at slow with 0.55 V of
+       comparator that resolves 10 uV within 100 ns at slow with 0.55 V of
        common mode
      - comparator bench, row comparator_decision; phases bench, row
        phases_clk_s_delay
@@ -140,8 +139,7 @@ they held for the plan.
      - medium
      - V_REF moved to 0.55 V and T/(R C) is about 1.3; the dac bench reads
        the top plates as the precharge gates open
-     - rows dac_swing_L and dac_swing_H (at least 0.5 V) at every corner,
-       0.526 V at slow in range H
+     - rows dac_swing_L and dac_swing_H (at least 0.5 V) at every corner
    * - S3
      - res high with cap low (and the reverse) breaks a compensation that
        relies on both moving together
@@ -197,8 +195,8 @@ findings in the table below, with the parts that now cover them.
        until CLK falls; RST_DAC resets the top plates from the share's close
        until CLK falls; a matched slow pair delays both CHG edges so that
        both resets end first
-     - phases bench, rows phases_level_spread (0.45 mV at most),
-       phases_reset_residual, phases_vref_settle (0.96 mV at slow),
+     - phases bench, rows phases_level_spread (at most 1 mV),
+       phases_reset_residual, phases_vref_settle (at most 1 mV),
        phases_reset_before_charge and phases_share_before_reset; planted
        fault tests/faults/charge-without-delay.patch
    * - V2
@@ -217,9 +215,9 @@ findings in the table below, with the parts that now cover them.
      - high
      - first-order patterns generated from Q_NOM by scripts/dac_pattern.py,
        each over the 90 to 100 cycles whose whole pulse count best fits the
-       density (27 in 97 in range L, 50 in 96 in range H)
-     - rows dac_node_drift_L and dac_node_drift_H (within 5 mV at typical,
-       0.0 and 0.6 mV on the extracted DAC); estimate_H_typical
+       density
+     - rows dac_node_drift_L and dac_node_drift_H (within 5 mV at typical)
+       on the extracted DAC; estimate_H_typical
    * - V4
      - a separate reset tap breaks VRI's current budget
      - medium
@@ -228,7 +226,7 @@ findings in the table below, with the parts that now cover them.
        phase
      - loop bench vri_ua and power_H, which counts the draw from VRI; row
        phases_vref_pattern, V_REF at the decision after a share against
-       after none (0.5 uV at most); the kick itself reaches the node and
+       after none (within 100 uV); the kick itself reaches the node and
        V_REF at the decision, see K1
    * - V5
      - the packet follows the clock's duty and frequency
@@ -257,11 +255,9 @@ with the repair made and the part that now covers it.
        node, and the timed charge still loads the ladder at the decision
      - medium
      - the reset switch's n-well sits on a filtered copy of VREF (800 kOhm,
-       1.8 pF), so the node leaves its droop line by at most 0.47 mV; V_PRE
-       has a resistor string of its own, so the timed charge no longer
-       loads the V_REF string, and V_REF moves 27 to 39 uV over the last
-       200 ns before the decision (three attempts, in
-       doc/failures/loop-reference-kick.rst)
+       1.8 pF), which keeps the step off the node; V_PRE has a resistor
+       string of its own, so the timed charge no longer loads the V_REF
+       string (three attempts, in doc/failures/loop-reference-kick.rst)
      - rows loop_node_edge_L, loop_node_edge_H, loop_vref_rise_L and
        loop_vref_rise_H at every corner
    * - K2
@@ -297,7 +293,7 @@ with the repair made and the part that now covers it.
      - medium
      - the detecting inverter trips at VDD less the PMOS threshold, which
        offsets the slower R and C at slow
-     - row phases_clk_s_delay, 158 to 189 ns;
+     - row phases_clk_s_delay (150 to 200 ns);
        doc/failures/phase-gen-clk-s-spread.rst
    * - K7
      - make sim ran 17 simulations on 8 cores and printed rows judged at
@@ -320,8 +316,7 @@ with the repair made and the part that now covers it.
      - the buffer's NMOS input pair left its tail at 0.11 V, in triode, at
        ss, 1.62 V and 40 C with 0.55 V of common mode
      - medium
-     - a pfet_01v8_lvt input pair with a PMOS tail, which sits at 1.06 V
-       there
+     - a pfet_01v8_lvt input pair with a PMOS tail
      - rows buffer_psrr_dc, buffer_psrr_100k and buffer_phase_margin at
        every corner; doc/failures/buffer-input-common-mode.rst
 
@@ -406,12 +401,15 @@ a copy, and each says in its first lines that it is a deliberate test bug.
      - RANGE applied in the middle of a window (logic)
      - logic_bench_failures
 
-6 Measurement scripts
----------------------
+6 Review of the landed design
+-----------------------------
 
-The landed design's review found that the project's measuring scripts were
-tested against their own rules, or not at all. The finding is entered below
-with its fix and the tests that cover it.
+The landed design (main at 45c6bf9) was read again, its circuits and layout
+script against the plan, and its benches, records and scripts against the
+rules of the specification. The review of the product revision (Addleak
+architecture, Section 8) added W2. The failing cases below quote the
+review's figures for 45c6bf9, and each finding is entered with the circuit
+or record that now answers it and the parts that cover it.
 
 .. list-table::
    :header-rows: 1
@@ -422,6 +420,70 @@ with its fix and the tests that cover it.
      - Severity
      - Fix
      - Covered by
+   * - D1
+     - the bank (about 2 pF at about 1.19 V) and the top plates were reset
+       into V_REF after the decision, so V_REF stepped from 0.55 V to about
+       0.83 V at typical and 0.87 V at fast on every cycle in the loop of
+       45c6bf9. The reset switch's n-well sat on a copy of V_REF filtered
+       by 0.8 MOhm and 1.8 pF, and its P+ sources were about 0.3 V forward
+       for tens of nanoseconds each cycle (about 0.66 fC at 125 C, 1.6% of
+       the diode's charge per cycle). In silicon the drain on NODE can
+       collect part of it as a lateral PNP, which no model shows.
+     - high
+     - the bank and every DAC group's top plate are reset into V_RST, a net
+       at the same ratio (11/30 of VRI) on a string of its own: 30
+       res_high_po units of 1.41 um by 12.85 um (15.6 uA, about 22 kOhm at
+       the tap) with no capacitor of its own. V_REF has a string of its own
+       with 1.1 pF of MIM. The well filter of K1 is removed and the switch's
+       n-well sits on V_REF with its sources, so no junction of the switch
+       sees the reset charge. The drawn switch went from 4684 um2 to
+       43 um2.
+     - rows loop_vref_departure_L and loop_vref_departure_H (at most 10 mV)
+       and loop_reset_junction_L and loop_reset_junction_H (at most 50 mV)
+       at every corner; phases_vrst_settle (at most 1 mV);
+       phases_reset_residual, now against V_RST;
+       doc/failures/vrst-channel-charge.rst,
+       doc/failures/vref-string-clock-kick.rst and
+       doc/failures/loop-reference-kick.rst
+   * - D3
+     - the ladder and bias resistors were res_high_po at 1 um wide, while
+       the foundry allows xhrpoly only at 0.35, 0.69, 1.41, 2.85 and
+       5.73 um, so these strings could not be drawn as simulated. The kit's
+       Magic DRC checks only the minimum width.
+     - medium
+     - every res_high_po is re-picked at a drawn width. The V_RST and V_REF
+       strings use units of 1.41 um by 12.85 um, the V_PRE string 30 units
+       of 0.69 um by 24 um (about 12 kOhm each), and the bias resistor
+       1.41 um in four segments of 78 um.
+     - cells/addleak_ladder.sch and cells/addleak_bias.sch; every row that
+       simulates the ladder or the bias; LVS of the ladder and the bias
+       once they are drawn (Addleak architecture, Section 8.6)
+   * - D4
+     - doc/corner_attempts.rst said both stretch estimate rows were met
+       while estimate_L_tight read +5.51% at slow in the sign-off run of
+       344e6a8, cited a commit that does not exist and left out the ladder
+       and well-filter change that moved range L at slow from +4.54% to
+       +5.51%. Figures of this review's tables (R1, R3, R8, R10, V1, V3,
+       V4, S2) differed from that run, and the datasheet's -9% at 400 kHz
+       came from no run.
+     - medium
+     - every record is regenerated from one named sign-off run of the new
+       circuit, and every figure names its run. A figure that no run made
+       is removed. The tables of this review keep only design values and
+       limits.
+     - reading at review; the README's results table, written by
+       scripts/results_table.py (tests/unit/test_results_table.py)
+   * - D5
+     - make crossings ran at d310889, make duty at cb0c94c and make
+       code-window at d1c32c7, all before c180186 (a string of its own for
+       V_PRE, the well filter doubled), yet signoff/pending and the
+       datasheet cited them as the design's figures
+     - medium
+     - the three are run again on the new circuit, and the records and the
+       pending rows are regenerated from those runs, each naming its commit
+     - make crossings, make duty and make code-window, outside CI; entries
+       passive_crossings and block_crossings of signoff/pending; reading at
+       review
    * - D6
      - the loop count's test took its expected count from the script's
        window rule, the transfer's line fit, the model's packet fit and the
@@ -435,3 +497,60 @@ with its fix and the tests that cover it.
      - tests/unit/test_loop_count.py, test_transfer_table.py,
        test_model_fit.py and test_sta_report.py on the cases in
        tests/cases; row flow_derate
+   * - D7
+     - scripts/model_bench.py took the comparator's threshold once, at the
+       corner's own temperature, for every temperature of the transfer, and
+       V_REF and V_PRE as 11/30 and 29/30 of VRI rather than from the
+       ladder
+     - low
+     - the model bench takes the taps from a ladder bench at the corner,
+       and the transfer's threshold at both ends of each range,
+       interpolated between them
+     - model bench at every corner; rows model_corrected_L_mid (65 C) and
+       model_corrected_H_mid (105 C) at typical, which compare the model
+       with the transistor loop on the node-corrected count (within 3%)
+   * - D8
+     - range L's group is 54% MIM and 46% wire and junction (3.9 fF of
+       top-plate wire), so the timed charge over-corrects. Range L read
+       +5.51% at slow in the sign-off run of 344e6a8 against the 5% of the
+       stretch row, and the ratio of the ranges moves about 6% per die,
+       which the trim must carry.
+     - medium (stretch row)
+     - recorded as attempts in doc/corner_attempts.rst
+     - rows estimate_L_tight and estimate_L; doc/corner_attempts.rst
+   * - W2
+     - at ss, 1.62 V and 40 C, with the node at 0 V after reset or
+       power-down, about 2 pC shared onto 2.5 pF pulls a light V_REF to
+       0.23 V, which then needs 17 to 34 us to settle through a 350 to
+       700 kOhm tap. The restore bench compared the node with the V_REF
+       net, so it would pass while V_REF was 100 mV low.
+     - high
+     - a tie switch in the ladder (nfet_01v8, 4 um) joins V_REF to V_RST
+       while RST is high, so the node is restored through the V_RST string.
+       RST is a new output of the phase generator, high while RST_N is low,
+       and the phase generator holds CHG off while RST_N is low. The tie is
+       an NMOS because V_RST rises about 0.3 V above V_REF after every
+       reset, where a PMOS junction would conduct. The restore bench judges
+       the node against a quiet copy of the settled V_REF level, a second
+       ladder with its tie off. At 125 C the restore misses its 0.1 mV on
+       the diode's own current through the switch, the tie and the tap,
+       which is left open.
+     - restore bench, rows restore_cycles, restore_cycles_low_supply and
+       restore_leakage; restore_cycles at 125 C and
+       restore_cycles_low_supply stand in signoff/pending;
+       doc/failures/reset-phases-through-tie.rst and
+       doc/failures/restore-ir-drop-quiet-copy.rst
+
+A claim that the schematics' res_high_po_0p35 simulates 12.5% low against
+the drawn device (D2) was not kept. In the combined models that signoff
+loads, res_high_po_0p35 is a wrapper around res_high_po at a width of
+0.35 um, and both give the same value.
+
+Two further changes came with this revision. The phase generator's slow
+pair, which delays both CHG edges, now carries about 80 fF in each stage
+(doc/failures/phase-gen-slow-pair-loads.rst). To keep CI within its time,
+the loop runs that no row of the specification needs were cut. The stretch
+row estimate_L_cold, which never yielded a value, was removed and stands in
+signoff/pending as a removed row, supply_shift_L_cold runs at typical only,
+and the supply bench judges the node-corrected density over cycles 20 to
+120.
