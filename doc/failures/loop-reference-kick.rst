@@ -65,3 +65,14 @@ moves 32 and 33 uV at typical, 37 and 39 uV at slow and 27 and 28 uV at fast
 at 0.30 to 0.46 mV. Rows loop_vref_rise_L and loop_vref_rise_H are met. The
 reset switch grew from 2386 um2 to 4684 um2, most of it the taller
 resistor.
+
+The well filter was removed when the bank and top-plate resets moved to a
+net of their own, V_RST (doc/design_review.rst, D1). The filter kept the
+kick off the well, but the switch's P+ sources on V_REF then went about
+0.3 V forward against the filtered well for tens of nanoseconds on every
+cycle, and in silicon the drain on NODE can collect part of that charge as
+a lateral PNP. With no reset dumping into V_REF, the n-well sits on V_REF
+with the sources, so no junction of the switch sees the reset charge. The
+drawn cell went from 4684 um2 to 43 um2. Rows loop_vref_departure_L,
+loop_vref_departure_H, loop_reset_junction_L and loop_reset_junction_H now
+judge V_REF through the whole cycle and the switch's junctions.
