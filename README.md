@@ -18,8 +18,10 @@ through R_BANK (res_high_po), from V_REF toward V_PRE, so the packet goes as
 C_DAC (1 - exp(-T / (R_BANK C_BANK))) with T the clock's low phase. The
 kit's passive corners move R and C together, and the packet's move with
 C_DAC is then largely cancelled by the shorter or longer charge. The bank
-and the top plates are reset to V_REF on every cycle, so no packet depends
-on the cycles before it.
+and the top plates are reset on every cycle, so no packet depends on the
+cycles before it. They are reset into V_RST, a level of its own at V_REF's
+ladder ratio, so that V_REF, which is the comparator's threshold and holds
+the reset switch's source and n-well, takes no reset charge.
 
 The principle of a diode that discharges its own capacitance inside a
 delta-sigma loop follows *Integrated Temperature Sensors in Deep Sub-Micron
@@ -42,14 +44,16 @@ Verilator.
 
     VRI --[ladder]--+-- V_PRE tap --[CHG]--[R_BANK]--[bank]--[precharge]--[DAC 1 or 16 units]--[share]--+
                     |                          |                                 |                      |
-                    +-- V_REF ------------[bank reset]-----------------------[top-plate reset]          |
+                    +-- V_RST ------------[bank reset]-----------------------[top-plate reset]          |
                     |     |                                                                              |
-                    |     +------[PMOS reset switch]---------------------------------------------- NODE (diode K)
+                    |   [tie, on in reset]                                                               |
+                    |     |                                                                              |
+                    +-- V_REF ---------------------------[PMOS reset switch]------------------------ NODE (diode K)
                     |                                                                                    |
                     |                                 [two-stage Miller buffer] <------------------------+
                     |                                            | V_BUF
                     +-------------------------------->[StrongARM + NOR latch]--> COMP
-    CLK --[phase_gen]--> CLK_S, CHG_B, SH_L, SH_H, RST_BANK_B, RST_DAC_B, RST_B
+    CLK --[phase_gen]--> CLK_S, CHG_B, SH_L, SH_H, RST_BANK_B, RST_DAC_B, RST_B, RST
                                                       [sampler DFF] --> RECHARGE = DOUT
                                                       [decimator]  --> CODE[11:0], VALID
 
@@ -57,12 +61,13 @@ The operating point is listed in the table below.
 
 | Quantity | Value |
 |---|---|
-| VRI, V_PRE tap, V_REF | 1.50 V, 29/30 and 11/30 of VRI (1.45 V and 0.55 V) |
-| Ladder | two res_high_po strings from VRI: V_REF from 30 units of 3.2 kOhm (15.6 uA), V_PRE from 30 units of 12.8 kOhm (3.9 uA) |
+| VRI, V_PRE tap, V_REF and V_RST | 1.50 V, 29/30 and 11/30 of VRI (1.45 V and 0.55 V) |
+| Ladder | three res_high_po strings from VRI: V_RST from 30 units of 1.41 um by 12.85 um (3.27 kOhm, 15.6 uA, 22 kOhm at the tap), V_REF from 60 of the same units (7.7 uA, 45 kOhm at the tap, 1.1 pF), V_PRE from 30 units of 0.69 um by 24 um (12 kOhm, 3.9 uA) |
+| Tie | nfet_01v8 joining V_REF to V_RST while RST_N is low, so that the node is restored through the stiff string |
 | Bank | 316 cap_mim_m3_1 units of 1.65 um, about 2 pF |
 | R_BANK | res_high_po, 0.35 um by 360 um, T/(R C) about 1.3 at typical |
 | DAC | 1 unit (range L) or 16 units (range H) of the same geometry, drawn |
-| Q_NOM | 8.062 fC (range L), 77.81 fC (range H), extracted |
+| Q_NOM | 8.052 fC (range L), 77.84 fC (range H), extracted |
 | f_CLK | 500 kHz |
 
 The DAC's and the bank's switch drivers run from VRI, so that no gate swing

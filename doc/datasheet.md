@@ -27,14 +27,17 @@ window of N_W cycles that holds N pulses gives the estimate
 
 The packet is timed, not just precharged. While CLK is low, the selected
 DAC group charges together with a bank of 316 units of the DAC's own
-geometry through R_BANK (res_high_po), from V_REF toward V_PRE, so that
+geometry through R_BANK (res_high_po), from the reset level toward V_PRE,
+so that
 
     Q = C_DAC C_INT / (C_DAC + C_INT) (V_PRE - V_REF) (1 - exp(-T / (R_BANK C)))
 
 with T the clock's low phase. The kit's passive corners move R and C
 together, so the shorter or longer charge largely cancels the packet's move
-with C_DAC. The bank and the group are reset to V_REF on every cycle, so no
-packet depends on the cycles before it. The loop settles at its own
+with C_DAC. The bank and the group are reset on every cycle, so no packet
+depends on the cycles before it. They are reset into V_RST, a level of its
+own at V_REF's ladder ratio, so that no reset charge reaches V_REF, which is
+the comparator's threshold and holds the reset switch's source and n-well. The loop settles at its own
 threshold, and every window opens at the first RECHARGE that follows a cycle
 without one, so the threshold's offset acts only through the swing.
 
@@ -50,14 +53,16 @@ logic is SystemVerilog under rtl/.
 
     VRI --[ladder]--+-- V_PRE tap --[CHG]--[R_BANK]--[bank]--[precharge]--[DAC 1 or 16 units]--[share]--+
                     |                          |                                 |                      |
-                    +-- V_REF ------------[bank reset]-----------------------[top-plate reset]          |
+                    +-- V_RST ------------[bank reset]-----------------------[top-plate reset]          |
                     |     |                                                                              |
-                    |     +------[PMOS reset switch]---------------------------------------------- NODE (diode K)
+                    |   [tie, on in reset]                                                               |
+                    |     |                                                                              |
+                    +-- V_REF ---------------------------[PMOS reset switch]------------------------ NODE (diode K)
                     |                                                                                    |
                     |                                 [two-stage Miller buffer] <------------------------+
                     |                                            | V_BUF
                     +-------------------------------->[StrongARM + NOR latch]--> COMP
-    CLK --[phase_gen]--> CLK_S, CHG_B, SH_L, SH_H, RST_BANK_B, RST_DAC_B, RST_B
+    CLK --[phase_gen]--> CLK_S, CHG_B, SH_L, SH_H, RST_BANK_B, RST_DAC_B, RST_B, RST
                                                       [sampler DFF] --> RECHARGE = DOUT
                                                       [decimator]  --> CODE[11:0], VALID
 
@@ -66,14 +71,14 @@ The blocks are listed in the table below.
 | Block | View | Content |
 |---|---|---|
 | addleak_sense_diode | xschem, drawn | diode_pw2nd_05v5, 50 um by 50 um, P+ guard ring |
-| addleak_reset_switch | xschem, drawn | pfet_01v8_lvt, n-well on a copy of V_REF through 800 kOhm and 1.8 pF |
+| addleak_reset_switch | xschem, drawn | pfet_01v8_lvt, source and n-well on V_REF |
 | addleak_dac | xschem, drawn | 1 unit (range L) and 15 more (range H) of 1.65 um MIM, 4 by 4 in a ring of dummies |
 | addleak_comparator | xschem, drawn | StrongARM with a common-centroid input quad and an SR latch |
 | addleak_bank | xschem | 316 MIM units of the DAC's geometry, R_BANK of res_high_po 0.35 um by 360 um |
-| addleak_ladder | xschem | two res_high_po strings from VRI, V_REF at 11/30 of one (3.2 kOhm units) and V_PRE at 29/30 of the other (12.8 kOhm units), so that the bank's charge current does not move V_REF |
+| addleak_ladder | xschem | three res_high_po strings from VRI: V_RST at 11/30 of 30 units of 3.27 kOhm, V_REF at 11/30 of 60 of the same units, V_PRE at 29/30 of 30 units of 12 kOhm; an NMOS tie joins V_REF to V_RST while RST_N is low |
 | addleak_buffer | xschem | two-stage Miller amplifier in unity gain, pfet_01v8_lvt input pair |
 | addleak_bias | xschem | constant-gm reference with a start-up that turns off |
-| addleak_phase_gen | xschem | CLK_S, the share, the resets and CHG_B (CLK low through inverters) |
+| addleak_phase_gen | xschem | CLK_S, the share, the resets and CHG_B (CLK low through a matched pair, held off while RST_N is low) |
 | addleak_sampler, addleak_decimator | SystemVerilog | RECHARGE flip-flop; windowed pulse counter with range control |
 
 ## 3 Pins
@@ -86,7 +91,7 @@ so the clock's duty and frequency are requirements on the user.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VRI | input | reference, 1.50 V; feeds the ladder and the bank's and DAC's switch drivers |
 | CLK | input | 500 kHz +/- 1%, 50 +/- 0.5% duty |
-| RST_N | input | active low; closes the reset switch and clears the logic |
+| RST_N | input | active low; closes the reset switch and the tie, holds the timed charge off and clears the logic |
 | RANGE | input | 0 selects range L, 1 selects range H; applied at a window boundary |
 | DOUT | output | RECHARGE, the loop's bitstream |
 | CODE[11:0] | output | pulses in the last window (4096 cycles in range L, 2048 in range H), saturating at 4095 |
@@ -107,9 +112,9 @@ The conditions below are those of the sign-off corners.
 | Temperature | 40 to 125 C; range L 40 to 85 C, range H 80 to 125 C |
 | Process corners | tt; ss with res and cap high; ff with res and cap low |
 | VRI | 1.50 V through 100 Ohm |
-| V_PRE, V_REF | 1.45 V and 0.55 V |
+| V_PRE, V_REF, V_RST | 1.45 V, 0.55 V and 0.55 V |
 | f_CLK | 500 kHz |
-| Q_NOM | 8.062 fC (range L), 77.81 fC (range H), extracted |
+| Q_NOM | 8.052 fC (range L), 77.84 fC (range H), extracted |
 
 Q_NOM is the mean charge into the node per pulse in the dac bench at typical
 (range L at 85 C, range H at 125 C) with the drawn cells extracted. It is a
