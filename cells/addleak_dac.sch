@@ -138,7 +138,7 @@ C {lab_pin.sym} 2120 850 0 1 {name=l89 sig_type=std_logic lab=VPRE}
 C {lab_pin.sym} 2120 910 0 1 {name=l90 sig_type=std_logic lab=TOP_H}
 C {lab_pin.sym} 2080 880 0 0 {name=l91 sig_type=std_logic lab=pre_b_drv}
 C {lab_pin.sym} 2120 880 0 1 {name=l92 sig_type=std_logic lab=VDRV}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1140 0 0 {name=MNL L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1140 0 0 {name=MNL L=0.15 W=0.84 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1110 0 1 {name=l93 sig_type=std_logic lab=TOP_L}
 C {lab_pin.sym} 20 1170 0 1 {name=l94 sig_type=std_logic lab=NODE}
 C {lab_pin.sym} -20 1140 0 0 {name=l95 sig_type=std_logic lab=sh_l_drv}
@@ -172,10 +172,10 @@ C {lab_pin.sym} 2120 1110 0 1 {name=l113 sig_type=std_logic lab=TOP_H}
 C {lab_pin.sym} 2120 1170 0 1 {name=l114 sig_type=std_logic lab=VRST}
 C {lab_pin.sym} 2080 1140 0 0 {name=l115 sig_type=std_logic lab=rst_dac}
 C {lab_pin.sym} 2120 1140 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {capa.sym} 0 1400 0 0 {name=cwire_top_l value=3.9f m=1 lvs_ignore=open}
+C {capa.sym} 0 1400 0 0 {name=cwire_top_l value=3.17f m=1 lvs_ignore=open}
 C {lab_pin.sym} 0 1370 0 1 {name=l117 sig_type=std_logic lab=TOP_L}
 C {lab_pin.sym} 0 1430 0 1 {name=l118 sig_type=std_logic lab=VSS}
-T {extracted top-plate wire less its coupling to NODE, L unit beside its switches} 60 1440 0 0 0.2 0.2 {}
+T {extracted top-plate wire less its coupling to NODE, L switches on shared diffusions} 60 1440 0 0 0.2 0.2 {}
 C {capa.sym} 420 1400 0 0 {name=cwire_top_h value=15.6f m=1 lvs_ignore=open}
 C {lab_pin.sym} 420 1370 0 1 {name=l119 sig_type=std_logic lab=TOP_H}
 C {lab_pin.sym} 420 1430 0 1 {name=l120 sig_type=std_logic lab=VSS}

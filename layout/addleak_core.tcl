@@ -73,23 +73,27 @@ proc via {kind x y} {
     hbar $kind [expr {$x - $size / 2}] [expr {$x + $size / 2}] $y $size
 }
 
-# Transistor placed by its channel centre x and the centre line of its ring's
-# lower edge. Returns the strip offset, the channel's bottom and top, the gate
-# contact and the centre line of the ring's upper edge.
-proc fet {name kind x base w l gate} {
+# Transistor placed by its first channel's centre x and the centre line of
+# its ring's lower edge. Returns the strip offset, the channel's bottom and
+# top, the gate contact and the centre line of the ring's upper edge.
+# Fingers on separate gates keep every contact on one edge (min_allc 0), and
+# min_effl 0.25 stretches the finger pitch so that the contacts keep the
+# poly spacing.
+proc fet {name kind x base w l gate {nf 1}} {
     set p [string match *pfet* $kind]
+    set fingers [expr {$nf > 1 ? [list nf $nf min_allc 0 min_effl 0.25] : {nf 1}}]
+    set length [expr {$nf > 1 ? max($l, 0.25) : $l}]
+    set origin [format %.3f [expr {$x - $length / 2 - 0.715}]]
     if {$gate eq "top"} {
-        device $kind $name [format %.3f [expr {$x - $l / 2 - 0.715}]] $base \
-            w $w l $l nf 1 topc 1 botc 0
+        device $kind $name $origin $base w $w l $l {*}$fingers topc 1 botc 0
         set bottom [expr {$base + 0.475}]
         set contact [expr {$bottom + $w + ($p ? 0.32 : 0.275)}]
     } else {
-        device $kind $name [format %.3f [expr {$x - $l / 2 - 0.715}]] $base \
-            w $w l $l nf 1 topc 0 botc 1
+        device $kind $name $origin $base w $w l $l {*}$fingers topc 0 botc 1
         set bottom [expr {$base + ($p ? 0.835 : 0.785)}]
         set contact [expr {$bottom - ($p ? 0.32 : 0.275)}]
     }
-    return [list [expr {$l / 2 + 0.145}] $bottom [expr {$bottom + $w}] $contact \
+    return [list [expr {$length / 2 + 0.145}] $bottom [expr {$bottom + $w}] $contact \
         [expr {$base + $w + ($p ? 1.31 : 1.26)}]]
 }
 
@@ -297,6 +301,7 @@ proc draw_dac {} {
     set edge     [expr {5 * $pitch + $unit}]
     set bend     16.4
     set switch_x 16.1
+    set dummy_x  25.4
     set driver_x 18.0
 
     # analog tracks. The top plates run on metal4, and TOP_L lies just over
@@ -380,32 +385,38 @@ proc draw_dac {} {
     set base 9.9
     set x $switch_x
     set last {}
-    foreach {name kind w l left right body gate} {
-        MPPL pfet_01v8_lvt 0.42 0.35 VPRE TOP_L VDRV pre_b_drv
-        MNPL nfet_01v8     0.42 0.15 VPRE TOP_L VSS  pre
-        MRL  nfet_01v8     0.42 0.15 VRST TOP_L VSS  rst_dac
-        MNL  nfet_01v8     0.84 0.15 NODE TOP_L VSS  sh_l_drv
-        MDL  nfet_01v8     0.42 0.15 NODE NODE  VSS  sh_l_dummy
-        MDH  nfet_01v8     0.84 0.15 NODE NODE  VSS  sh_h_dummy
-        MNH  nfet_01v8     1.68 0.15 NODE TOP_H VSS  sh_h_drv
-        MRH  nfet_01v8     0.42 0.15 VRST TOP_H VSS  rst_dac
-        MNPH nfet_01v8     1    0.15 VPRE TOP_H VSS  pre
-        MPPH pfet_01v8_lvt 1    0.35 VPRE TOP_H VDRV pre_b_drv
+    # MNPL, MNL in two fingers and MRL share TOP_L's two diffusions in MSL
+    foreach {name kind w l strips body gates} {
+        MPPL pfet_01v8_lvt 0.42 0.35 {VPRE TOP_L}                 VDRV {pre_b_drv}
+        MSL  nfet_01v8     0.42 0.15 {VPRE TOP_L NODE TOP_L VRST} VSS  {pre sh_l_drv sh_l_drv rst_dac}
+        MDL  nfet_01v8     0.42 0.15 {NODE NODE}                  VSS  {sh_l_dummy}
+        MDH  nfet_01v8     0.84 0.15 {NODE NODE}                  VSS  {sh_h_dummy}
+        MNH  nfet_01v8     1.68 0.15 {NODE TOP_H}                 VSS  {sh_h_drv}
+        MRH  nfet_01v8     0.42 0.15 {VRST TOP_H}                 VSS  {rst_dac}
+        MNPH nfet_01v8     1    0.15 {VPRE TOP_H}                 VSS  {pre}
+        MPPH pfet_01v8_lvt 1    0.35 {VPRE TOP_H}                 VDRV {pre_b_drv}
     } {
-        # wider steps around the n-wells
-        set half [expr {$l / 2 + 0.715}]
-        if {$last ne {}} {
-            lassign $last last_half last_kind
-            set well [expr {[string match pfet* $kind] || [string match pfet* $last_kind]}]
-            set x [expr {$x + $last_half + $half + 0.57 + 0.6 * $well}]
-        }
-        set last [list $half $kind]
+        set nf [llength $gates]
+        set length [expr {$nf > 1 ? max($l, 0.25) : $l}]
+        set pitch [expr {$length + 0.29}]
 
-        lassign [fet $name sky130_fd_pr__$kind $x $base $w $l bottom] \
+        # wider steps around the n-wells. The range H side starts at a fixed
+        # x, so that TOP_H's wire does not follow the range L group.
+        set half [expr {$length / 2 + 0.715}]
+        if {$name eq "MDL"} {
+            set x $dummy_x
+        } elseif {$last ne {}} {
+            lassign $last last_reach last_kind
+            set well [expr {[string match pfet* $kind] || [string match pfet* $last_kind]}]
+            set x [expr {$x + $last_reach + $half + 0.57 + 0.6 * $well}]
+        }
+        set last [list [expr {$half + ($nf - 1) * $pitch}] $kind]
+
+        lassign [fet $name sky130_fd_pr__$kind $x $base $w $l bottom $nf] \
             offset bottom top contact ring
         set at($name) $x
-        foreach side {-1 1} net [list $left $right] {
-            set strip [expr {$x + $side * $offset}]
+        set strip [expr {$x - $offset}]
+        foreach net $strips {
             vbar metal1 $strip $bottom $track($net) 0.23
             via via1 $strip $track($net)
             if {[string match TOP_* $net]} {
@@ -416,19 +427,24 @@ proc draw_dac {} {
             } else {
                 lappend taps($net) $strip
             }
+            set strip [expr {$strip + $pitch}]
         }
-        if {$left eq $right} {
-            hbar metal1 [expr {$x - $offset}] [expr {$x + $offset}] $track($left) 0.32
+        if {[llength [lsort -unique $strips]] == 1} {
+            hbar metal1 [expr {$x - $offset}] [expr {$strip - $pitch}] $track([lindex $strips 0]) 0.32
         }
-        set tie [expr {$x - $l / 2 - 0.585}]
+        set tie [expr {$x - $length / 2 - 0.585}]
         hbar locali [expr {$tie - 0.1}] [expr {$tie + 0.25}] $ring 0.17
         hbar mcon [expr {$tie - 0.085}] [expr {$tie + 0.085}] $ring 0.17
         vbar metal1 $tie [expr {$ring - 0.145}] $track($body) 0.23
         via via1 $tie $track($body)
         lappend taps($body) $tie
-        vbar metal1 $x $contact $track($gate) 0.23
-        via via1 $x $track($gate)
-        lappend taps($gate) $x
+        set finger $x
+        foreach gate $gates {
+            vbar metal1 $finger $contact $track($gate) 0.23
+            via via1 $finger $track($gate)
+            lappend taps($gate) $finger
+            set finger [expr {$finger + $pitch}]
+        }
     }
 
     # top plates out through row gaps. TOP_H passes under the range L
