@@ -9,8 +9,8 @@
 # the extracted ones, so the same figure serves a schematic run. It is a
 # design constant and is never refit for a corner or a sample.
 Q_NOM_FC = {
-    0: 8.052,     # range L
-    1: 77.84,     # range H
+    0: 7.503,     # range L
+    1: 77.54,     # range H
 }
 
 F_CLK_HZ     = 500e3
