@@ -33,6 +33,7 @@ rrst    rst_src rst_n 1k
 xladder vri_lad vtap vref vrst rst 0 addleak_ladder
 cwire_vtap vtap 0 30f
 cwire_vref vref 0 30f
+cwire_vrst vrst 0 30f
 xphase  clk rst_n range_q recharge clk_s chg_b sh_l sh_h rst_bank_b rst_dac_b rst_b rst vdd_phase 0 addleak_phase_gen
 xbank   vtap vpre vrst chg_b rst_bank_b vri_drv vdd_sw 0 addleak_bank
 xdac    node vpre vrst chg_b sh_l sh_h rst_dac_b vri_drv vdd_sw 0 addleak_dac

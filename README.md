@@ -190,11 +190,15 @@ earlier input stage from their schematics) CODE was 1244 at 1.62 V and at
 1.98 V, a shift of 0 against a resolution of one code (0.08%).
 
 The packet follows the clock's low phase. `make duty` (typical, drawn core
-extracted, commit cb0c94c, 2026-12-22) gives +0.72% and -1.22% of packet at 49%
-and 51% duty in range L and +0.40% and -0.43% in range H, where the fixed
-RECHARGE pattern lets the node drift by up to 5.8 mV away from 50% duty and
-so understates the move. The clock must therefore hold 50 +/- 0.5% duty and
-500 kHz +/- 1%.
+extracted, commit 3252c10, 2026-12-22) gives +0.94% and -0.99% of packet at
+49% and 51% duty in range L and +0.43% and -0.46% in range H, where the
+fixed RECHARGE pattern lets the node drift by up to 6.2 mV away from 50%
+duty and so understates the move. One point of duty is 2% of the low phase,
+so the packet follows the low phase with a sensitivity of about 0.5, and a
+1% error of the clock's frequency moves it by about 0.5%. The clock must
+therefore hold 50 +/- 0.5% duty and 500 kHz +/- 1%. At 50% duty the
+charge lasts 0.9 ns (range L) and 0.5 ns (range H) longer than the clock's
+low phase in the same run.
 
 ## 3 Use
 

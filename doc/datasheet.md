@@ -97,10 +97,12 @@ so the clock's duty and frequency are requirements on the user.
 | CODE[11:0] | output | pulses in the last window (4096 cycles in range L, 2048 in range H), saturating at 4095 |
 | VALID | output | CODE belongs to a whole window of the selected range |
 
-`make duty` (typical, drawn core extracted, commit cb0c94c) moved the packet
-by +0.72% and -1.22% at 49% and 51% duty in range L and by +0.40% and -0.43%
-in range H. The estimate moves by about 1% for 1% of duty, and by about -9%
-at 400 kHz, which sets the limits above.
+`make duty` (typical, drawn core extracted, commit 3252c10) moved the
+packet by +0.94% and -0.99% at 49% and 51% duty in range L and by +0.43%
+and -0.46% in range H. One point of duty is 2% of the low phase, so the
+packet follows the low phase with a sensitivity of about 0.5. The duty
+limit above keeps the packet within about 0.5%, and so does the frequency
+limit, because a 1% error of the frequency is a 1% error of the low phase.
 
 ## 4 Operating conditions
 
@@ -265,26 +267,29 @@ The code against temperature is plotted in doc/plots/code_transfer.png.
 
 The analog part's draw by block was measured by `make power` (typical,
 range H, 125 C, on the dac bench's RECHARGE pattern, drawn core extracted,
-commit 8447809),
-and the logic's by the OpenROAD flow (`make flow`, typical Liberty, CLK at
-500 kHz). The table below gives both.
+commit 3252c10), and the logic's by the OpenROAD flow (`make flow` at
+commit d6f498e, typical Liberty, CLK at 500 kHz). The table below gives
+both and their sum.
 
 <!-- power: typed from the runs named in the sentence above -->
 
-| Block | Supply | Power |
-|---|---|---|
-| Bias and buffer | VDD | 29.5 uW |
-| Ladder and bank | VRI | 28.5 uW |
-| Phase generator | VDD | 6.37 uW |
-| Comparator | VDD | 0.25 uW |
-| Switch drivers of the bank and DAC | VRI | 0.15 uW |
-| Reset switch, bank and DAC wells | VDD | under 0.01 uW |
-| Analog total | | 64.8 uW |
-| Logic (flow) | VDD | 2.26 uW |
+| Block | Supply | Power | Source |
+|---|---|---|---|
+| Bias and buffer | VDD | 29.5 uW | make power |
+| Ladder strings and bank | VRI | 39.3 uW | make power |
+| Phase generator | VDD | 6.72 uW | make power |
+| Comparator | VDD | 0.24 uW | make power |
+| Switch drivers of the bank and DAC | VRI | 0.15 uW | make power |
+| Reset switch, bank and DAC wells | VDD | under 0.01 uW | make power |
+| Analog total | | 76.0 uW | make power |
+| Logic | VDD | 2.26 uW | make flow |
+| Total | | 78.2 uW | both |
 
 The loop bench's own figure at the same corner is power_H in Section 5,
 which counts VDD and VRI at their pins. The logic runs in d_cosim and draws
-nothing from VDD in ngspice, so its figure comes from the flow.
+nothing from VDD in ngspice, so its figure comes from the flow. The three
+ladder strings draw 27.2 uA from VRI (15.6 uA for V_RST, 7.7 uA for V_REF
+and 3.9 uA for V_PRE).
 
 ## 8 Area
 
