@@ -129,14 +129,28 @@ def decimator_count(columns, scale, vdd):
     return value
 
 
-def node_terms(columns, scale, bits, start):
-    """Node step per pulse, net node change over the window, and the node-referred threshold."""
-    _, change, rises, droops = fixed_window(columns, scale, bits, start)
+def pulse_step(rises, droops):
+    """Node step per pulse: the mean move of the cycles with a pulse less the
+    mean move of those without."""
     if not rises or not droops:
         raise WaveError("the window needs cycles with and without RECHARGE")
     step = sum(rises) / len(rises) - sum(droops) / len(droops)
-    if step <= 0:
+    if not step > 0:
         raise WaveError("the node does not rise on a pulse")
+    return step
+
+
+def corrected_count(pulses, change, step):
+    """Pulses less those that went into raising the node over the window."""
+    if not step > 0:
+        raise WaveError("a node step of %g per pulse cannot correct a count" % step)
+    return pulses - change / step
+
+
+def node_terms(columns, scale, bits, start):
+    """Node step per pulse, net node change over the window, and the node-referred threshold."""
+    _, change, rises, droops = fixed_window(columns, scale, bits, start)
+    step = pulse_step(rises, droops)
     fired, idle = [], []
     for cycle in range(start, len(bits)):
         edge = k.CYCLE0_S + cycle * k.PERIOD_S
@@ -251,8 +265,8 @@ def loop_figures(wave_path, figures_path, range_bit):
         "decimator_count": decimator_count(columns, scale, vdd),
         "threshold_mv": 1e3 * threshold,
         "step_mv": 1e3 * step,
-        # count less the pulses that went into raising the node over the window
-        "corrected_count": count - change / step,
+        "node_change_mv": 1e3 * change,
+        "corrected_count": corrected_count(count, change, step),
         "node_edge_mv": 1e3 * edge_departure(columns, scale, bits, start),
         "vref_rise_uv": 1e6 * vref_before_rise(columns, scale, start),
     }
