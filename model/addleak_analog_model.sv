@@ -63,6 +63,12 @@ module addleak_analog_model (
         if (!rst_n) node = v_ref;
     endtask
 
+    // node as it stands now, without moving the integration point
+    function automatic real level();
+        if (!rst_n) return v_ref;
+        return node - leakage / c_node * (($realtime - node_time) * 1e-9);
+    endfunction
+
     // Q = C_DAC C_INT / (C_DAC + C_INT) (V_TOP - V_NODE), with V_NODE as it
     // stood when the share closed, SHARE_NS after the rise
     function automatic real share(input real plate, input real c_dac);

@@ -76,7 +76,10 @@ module addleak_model_tb;
     // Run
     // -------------------------------------------------------------------------
     // Cycle 0 starts at the first CLK rise after release. RECHARGE and the
-    // node are printed 950 ns into each cycle, where the loop bench reads DOUT.
+    // node are printed 950 ns into each cycle, where the loop bench reads DOUT,
+    // and the node again 10 ns before every rise, where the loop bench reads
+    // it for the node correction. The share lands at CLK's fall, so only the
+    // edge readings hold the packets.
     integer cycle;
     real    first_rise_ns;
 
@@ -98,14 +101,18 @@ module addleak_model_tb;
 
         first_rise_ns = $ceil(release_ns / period_ns) * period_ns;
         if (first_rise_ns == release_ns) first_rise_ns = first_rise_ns + period_ns;
-        #(first_rise_ns + 950);
-        for (cycle = 0; cycle < cycles; cycle = cycle + 1) begin
-            $display("cycle %0d recharge %0d node %.6f", cycle, recharge, node);
-            if (cycle < cycles - 1) #(period_ns);
+        #(first_rise_ns - 10);
+        for (cycle = 0; cycle <= cycles; cycle = cycle + 1) begin
+            $display("edge %0d node %.9f", cycle, analog.level());
+            if (cycle < cycles) begin
+                #(960);
+                $display("cycle %0d recharge %0d node %.6f", cycle, recharge, node);
+                #(period_ns - 960);
+            end
         end
 
         // the decimator's open count just after the rise that ends the run
-        #(period_ns - 850);
+        #(110);
         $display("count %0d", count);
         if (until_valid) begin
             while (!valid) #(period_ns);

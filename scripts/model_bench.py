@@ -27,10 +27,8 @@ MODEL_SOURCES = [
 ]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 LOW_PHASE_S = 1e-6
-LADDER_PRE, LADDER_REF = 29.0 / 30.0, 11.0 / 30.0
 TRANSFER_TEMPS = {0: range(40, 86, 5), 1: range(80, 126, 5)}
-DAC_TEMPS = {0: (40, 85), 1: (80, 125)}
-ROW_TEMPS = {0: 85, 1: 125}
+RANGE_ENDS = {0: (40, 85), 1: (80, 125)}
 RELEASE_READ_S = 0.99e-6   # release.sp reads the node this long after RST_N rises
 
 
@@ -54,6 +52,7 @@ class Corner:
             raise BenchError("signoff's header sets no .temp")
         self.vdd = float(need_env("SIGNOFF_VDD"))
         self.vri = float(need_env("SIGNOFF_VRI"))
+        self.ladder_pins = subckt_pins(self.netlist_path, "addleak_ladder")
 
     def deck(self, name, bench, temp=None, params=None):
         """A run folder holding the bench deck on this corner's header. The
@@ -76,6 +75,16 @@ class Corner:
             handle.write(".include %s\n" % self.netlist_path)
             handle.write(body)
         return run
+
+
+def subckt_pins(path, name):
+    """Pins of one subcircuit in a netlist, upper case, parameters left out."""
+    with open(path) as handle:
+        text = re.sub(r"\n\+", " ", handle.read())
+    match = re.search(r"^\.subckt\s+%s\s+(.*)$" % re.escape(name), text, re.M | re.I)
+    if not match:
+        raise BenchError("%s holds no subcircuit %s" % (path, name))
+    return [pin.upper() for pin in match.group(1).split() if "=" not in pin]
 
 
 def need_env(name):
@@ -144,25 +153,52 @@ def release_term(corner, range_bit, temp):
     return take(figures, "release_mv", run) * 1e-3
 
 
-def threshold_term(corner):
-    run = corner.deck("comparator", "comparator.sp")
+def threshold_term(corner, temp):
+    run = corner.deck("comparator_%g" % temp, "comparator.sp", temp=temp)
     figures = simulate(run)
     name = "threshold_%d_mv" % round(corner.vdd * 100)
     return take(figures, name, run) * 1e-3
+
+
+def ladder_taps(corner, temp):
+    run = corner.deck("ladder_%g" % temp, "ladder.sp", temp=temp)
+    return read_taps(simulate(run), run, corner.vri, "VRST" in corner.ladder_pins)
+
+
+def read_taps(figures, run, vri, reset_tap):
+    """V_PRE, V_REF and, on a ladder with a reset string, V_RST, in volts."""
+    taps = {"pre": take(figures, "v_pre_v", run), "ref": take(figures, "v_ref_v", run)}
+    if reset_tap:
+        taps["rst"] = take(figures, "v_rst_v", run)
+    if not 0 < taps["ref"] < taps["pre"] < vri:
+        raise BenchError("%s gives taps of %g V and %g V from %g V" % (run, taps["ref"], taps["pre"], vri))
+    return taps
+
+
+def span(taps):
+    return taps["pre"] - taps["ref"]
+
+
+def swing_tau(swing, v_span):
+    """tau of a timed charge that covers swing of v_span in the low phase."""
+    if not 0 < swing < v_span:
+        raise BenchError("a swing of %g V cannot come from a %g V span" % (swing, v_span))
+    return -LOW_PHASE_S / math.log(1.0 - swing / v_span)
 
 
 def fit_packet(packet, c_node, v_span):
     """The bench's packet is Q = C_DAC C_INT / (C_DAC + C_INT) (V_TOP - V_NODE),
     with V_TOP - V_REF the swing after the timed charge, and the swing is
     (V_PRE - V_REF) (1 - exp(-T / tau))."""
+    tau = swing_tau(packet["swing"], v_span)
     drive = packet["swing"] - packet["offset"]
-    if not 0 < packet["swing"] < v_span or not drive > 0:
-        raise BenchError("a swing of %g V cannot come from a %g V span" % (packet["swing"], v_span))
+    if not drive > 0:
+        raise BenchError("a swing of %g V leaves no drive against a node offset of %g V"
+                         % (packet["swing"], packet["offset"]))
     c_share = packet["q"] / drive
     if not 0 < c_share < c_node:
         raise BenchError("a packet of %g C does not fit a node of %g F" % (packet["q"], c_node))
     c_dac = c_share * c_node / (c_node - c_share)
-    tau = -LOW_PHASE_S / math.log(1.0 - packet["swing"] / v_span)
     return c_dac, tau
 
 
@@ -188,36 +224,63 @@ def run_model(binary, parameters, leakage, range_bit, cycles, until_valid=False)
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("the model run failed:\n%s" % (result.stdout + result.stderr))
-    bits, count, code = [], None, None
-    for line in result.stdout.splitlines():
-        fields = line.split()
-        if fields[:1] == ["cycle"] and len(fields) >= 4:
-            bits.append(int(fields[3]))
-        elif fields[:1] == ["count"]:
-            count = int(fields[1])
-        elif fields[:1] == ["code"]:
-            code = int(fields[1])
-    if len(bits) != cycles or count is None or (until_valid and code is None):
-        raise BenchError("the model printed %d of %d cycles:\n%s" % (len(bits), cycles, result.stdout[-2000:]))
-    return bits, count, code
+    return read_model_output(result.stdout, cycles, until_valid)
 
 
-def model_parameters(corner, c_node, leakage, threshold, release, packets):
-    """The node's step as the switch opens is taken back to RST_N's rise
-    along the droop."""
-    span = corner.vri * (LADDER_PRE - LADDER_REF)
-    parameters = {
-        "c_node": c_node,
-        "release_step": release + leakage / c_node * RELEASE_READ_S,
-        "v_ref": corner.vri * LADDER_REF,
-        "v_pre": corner.vri * LADDER_PRE,
-        "threshold": threshold,
-    }
-    taus = {}
-    for range_bit, packet in packets.items():
-        c_dac, taus[range_bit] = fit_packet(packet, c_node, span)
-        parameters["c_dac_%s" % "lh"[range_bit]] = c_dac
-    return parameters, taus
+def read_model_output(text, cycles, until_valid=False):
+    """RECHARGE of each cycle, the node just before each CLK rise from cycle 0
+    to the rise that ends the run, the decimator's open count and CODE."""
+    bits, levels, count, code = [], [], None, None
+    try:
+        for line in text.splitlines():
+            fields = line.split()
+            if fields[:1] == ["cycle"] and len(fields) >= 4:
+                bits.append(int(fields[3]))
+            elif fields[:1] == ["edge"] and len(fields) == 4:
+                if int(fields[1]) != len(levels):
+                    raise BenchError("the model printed edge %s out of order" % fields[1])
+                levels.append(float(fields[3]))
+            elif fields[:1] == ["count"]:
+                count = int(fields[1])
+            elif fields[:1] == ["code"]:
+                code = int(fields[1])
+    except (IndexError, ValueError):
+        raise BenchError("the model printed a line that cannot be read: %r" % line)
+    if not all(math.isfinite(level) for level in levels):
+        raise BenchError("the model printed a node that is not a number")
+    if len(bits) != cycles or len(levels) != cycles + 1 or count is None or (until_valid and code is None):
+        raise BenchError("the model printed %d of %d cycles and %d of %d edges:\n%s"
+                         % (len(bits), cycles, len(levels), cycles + 1, text[-2000:]))
+    return bits, levels, count, code
+
+
+def node_corrected(bits, levels, start):
+    """The model's pulses from cycle start to the end, less those that went
+    into raising the node, with the loop bench's correction. The step per
+    pulse is taken over whole cycles, edge to edge, because the model adds
+    each packet at CLK's fall. Returns the corrected count, the step and the
+    node's change in volts."""
+    moves = [levels[cycle + 1] - levels[cycle] for cycle in range(start, len(bits))]
+    rises = [move for move, bit in zip(moves, bits[start:]) if bit]
+    droops = [move for move, bit in zip(moves, bits[start:]) if not bit]
+    step = loop_count.pulse_step(rises, droops)
+    change = levels[len(bits)] - levels[start]
+    return loop_count.corrected_count(sum(bits[start:]), change, step), step, change
+
+
+def corrected_error_pct(model_count, model_window, loop_count_value, loop_window):
+    """The model's node-corrected pulses per cycle against the loop's, in percent."""
+    if not model_window > 0 or not loop_window > 0:
+        raise BenchError("a window of %d or %d cycles holds nothing" % (model_window, loop_window))
+    if not loop_count_value > 0:
+        raise BenchError("the transistor loop's corrected count is %g" % loop_count_value)
+    return 100.0 * (model_count / model_window * loop_window / loop_count_value - 1.0)
+
+
+def release_step(release, leakage, c_node):
+    """The node's step as the switch opens, taken back to RST_N's rise along
+    the droop."""
+    return release + leakage / c_node * RELEASE_READ_S
 
 
 # ------------------------------------------------------------------------------
@@ -229,47 +292,93 @@ def loop_run(corner):
     return run
 
 
+def range_groups(nodes, taps, packets):
+    """C_DAC of each range, fitted at the range's upper temperature, where
+    the dac bench's pattern holds the node at V_REF. packets is keyed by
+    (range, temperature)."""
+    c_dacs = {}
+    for bit, (_, high) in RANGE_ENDS.items():
+        c_dacs[bit], _ = fit_packet(packets[(bit, high)], nodes[high][1], span(taps[high]))
+    return c_dacs
+
+
 def count_mode(folder, range_bit):
     corner = Corner(folder)
     temp = float(need_env("SIGNOFF_TEMP"))
 
-    # The transistor loop runs beside the block benches, one thread each. The
-    # other range's group serves only the cycles before RANGE_Q settles after
-    # reset, and is fitted at its own range's temperature, where the dac
-    # bench's pattern holds the node.
+    # The transistor loop runs beside the block benches, one thread each. Each
+    # group is fitted at its range's upper temperature and tau comes from the
+    # swing at the run's own temperature, as in the transfer. The other
+    # range's group serves only the cycles before RANGE_Q settles after reset.
+    uppers = [high for _, high in RANGE_ENDS.values()]
+    temps = sorted(set(uppers) | {temp})
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         loop_future = pool.submit(loop_run, corner)
-        leakage, c_node = node_terms(corner, temp)
+        taps = {at: ladder_taps(corner, at) for at in temps}
+        nodes = {at: node_terms(corner, at) for at in temps}
         release = release_term(corner, range_bit, temp)
-        packets = {bit: packet_terms(corner, bit, temp if bit == range_bit else ROW_TEMPS[bit]) for bit in (0, 1)}
-        threshold = threshold_term(corner)
+        packets = {(bit, high): packet_terms(corner, bit, high) for bit, (_, high) in RANGE_ENDS.items()}
+        if (range_bit, temp) not in packets:
+            packets[(range_bit, temp)] = packet_terms(corner, range_bit, temp)
+        threshold = threshold_term(corner, temp)
         loop_folder = loop_future.result()
 
-    parameters, taus = model_parameters(corner, c_node, leakage, threshold, release, packets)
-    parameters["tau"] = taus[range_bit]
+    leakage, c_node = nodes[temp]
+    c_dacs = range_groups(nodes, taps, packets)
+    swing = packets[(range_bit, temp)]["swing"]
+    parameters = {
+        "c_node":       c_node,
+        "release_step": release_step(release, leakage, c_node),
+        "v_ref":        taps[temp]["ref"],
+        "v_pre":        taps[temp]["pre"],
+        "threshold":    threshold,
+        "c_dac_l":      c_dacs[0],
+        "c_dac_h":      c_dacs[1],
+        "tau":          swing_tau(swing, span(taps[temp])),
+    }
+
     binary = build_model(folder)
-    bits, _, _ = run_model(binary, parameters, leakage, range_bit, k.CYCLES)
+    bits, levels, _, _ = run_model(binary, parameters, leakage, range_bit, k.CYCLES)
     start = loop_count.window_start(bits)
     model_count = sum(bits[start:])
+    model_window = k.CYCLES - start
+    model_corrected, model_step, model_change = node_corrected(bits, levels, start)
 
     loop = loop_count.loop_figures(os.path.join(loop_folder, "loop_wave.txt"),
                                    os.path.join(loop_folder, "loop_figures.txt"), range_bit)
     if not loop["count"] > 0:
         raise BenchError("the transistor loop gave no pulse")
 
+    # fit
     show("node_leakage_na", leakage * 1e9)
     show("node_capacitance_pf", c_node * 1e12)
+    show("v_ref_v", taps[temp]["ref"])
+    show("v_pre_v", taps[temp]["pre"])
+    if "rst" in taps[temp]:
+        show("v_rst_v", taps[temp]["rst"])
     show("threshold_mv", threshold * 1e3)
     show("release_mv", parameters["release_step"] * 1e3)
-    show("swing_v", packets[range_bit]["swing"])
-    show("tau_us", taus[range_bit] * 1e6)
-    show("c_dac_l_ff", parameters["c_dac_l"] * 1e15)
-    show("c_dac_h_ff", parameters["c_dac_h"] * 1e15)
+    show("swing_v", swing)
+    show("tau_us", parameters["tau"] * 1e6)
+    show("c_dac_l_ff", c_dacs[0] * 1e15)
+    show("c_dac_h_ff", c_dacs[1] * 1e15)
+
+    # raw count
     show("model_count", model_count)
-    show("model_window", k.CYCLES - start)
+    show("model_window", model_window)
     show("loop_count", loop["count"])
     show("loop_window", loop["window_cycles"])
     show("count_error_pct", 100.0 * (model_count / loop["count"] - 1.0))
+
+    # node-corrected count
+    show("model_step_mv", model_step * 1e3)
+    show("model_node_change_mv", model_change * 1e3)
+    show("model_corrected_count", model_corrected)
+    show("loop_step_mv", loop["step_mv"])
+    show("loop_node_change_mv", loop["node_change_mv"])
+    show("loop_corrected_count", loop["corrected_count"])
+    show("corrected_error_pct", corrected_error_pct(model_corrected, model_window,
+                                                    loop["corrected_count"], loop["window_cycles"]))
 
 
 # ------------------------------------------------------------------------------
@@ -277,49 +386,50 @@ def count_mode(folder, range_bit):
 # ------------------------------------------------------------------------------
 def interpolate(points, temp):
     (t0, v0), (t1, v1) = points
+    if t1 == t0:
+        raise BenchError("cannot interpolate between two points at %g C" % t0)
     return v0 + (v1 - v0) * (temp - t0) / (t1 - t0)
 
 
 def transfer_mode(folder, output):
     corner = Corner(folder)
     corner_name = need_env("SIGNOFF_CORNER")
-    threshold = threshold_term(corner)
-    nodes, releases = {}, {}
-    for range_bit, temps in TRANSFER_TEMPS.items():
-        for temp in temps:
-            if temp not in nodes:
-                nodes[temp] = node_terms(corner, temp)
-            releases[(range_bit, temp)] = release_term(corner, range_bit, temp)
-    packets = {(bit, temp): packet_terms(corner, bit, temp) for bit, temps in DAC_TEMPS.items() for temp in temps}
+    temps = sorted({temp for temps in TRANSFER_TEMPS.values() for temp in temps})
+    taps = {temp: ladder_taps(corner, temp) for temp in temps}
+    nodes = {temp: node_terms(corner, temp) for temp in temps}
+    releases = {(bit, temp): release_term(corner, bit, temp)
+                for bit, temps_of_range in TRANSFER_TEMPS.items() for temp in temps_of_range}
+    packets = {(bit, temp): packet_terms(corner, bit, temp) for bit, ends in RANGE_ENDS.items() for temp in ends}
 
-    # The dac bench's pattern holds the node only at its range's upper
-    # temperature, so C_DAC is fitted there. The swing is good at both, and
-    # tau follows the resistor between them.
-    span = corner.vri * (LADDER_PRE - LADDER_REF)
-    c_dacs, tau_points = {}, {}
-    for bit, (low, high) in DAC_TEMPS.items():
-        c_node_high = nodes[high][1]
-        c_dacs[bit], tau_high = fit_packet(packets[(bit, high)], c_node_high, span)
-        tau_low = -LOW_PHASE_S / math.log(1.0 - packets[(bit, low)]["swing"] / span)
-        tau_points[bit] = ((low, tau_low), (high, tau_high))
+    # A comparator bench takes minutes, so the node-referred threshold is
+    # simulated at both ends of each range and interpolated linearly in
+    # temperature between them.
+    thresholds = {bit: tuple((temp, threshold_term(corner, temp)) for temp in ends)
+                  for bit, ends in RANGE_ENDS.items()}
+
+    # The swing is good at both ends of a range, so tau follows the resistor
+    # between them.
+    c_dacs = range_groups(nodes, taps, packets)
+    tau_points = {bit: tuple((temp, swing_tau(packets[(bit, temp)]["swing"], span(taps[temp]))) for temp in ends)
+                  for bit, ends in RANGE_ENDS.items()}
 
     binary = build_model(folder)
     rows = []
-    for range_bit, temps in TRANSFER_TEMPS.items():
-        for temp in temps:
+    for range_bit, temps_of_range in TRANSFER_TEMPS.items():
+        for temp in temps_of_range:
             leakage, c_node = nodes[temp]
             parameters = {
-                "c_node": c_node,
-                "release_step": releases[(range_bit, temp)] + leakage / c_node * RELEASE_READ_S,
-                "v_ref": corner.vri * LADDER_REF,
-                "v_pre": corner.vri * LADDER_PRE,
-                "threshold": threshold,
-                "c_dac_l": c_dacs[0],
-                "c_dac_h": c_dacs[1],
-                "tau": interpolate(tau_points[range_bit], temp),
+                "c_node":       c_node,
+                "release_step": release_step(releases[(range_bit, temp)], leakage, c_node),
+                "v_ref":        taps[temp]["ref"],
+                "v_pre":        taps[temp]["pre"],
+                "threshold":    interpolate(thresholds[range_bit], temp),
+                "c_dac_l":      c_dacs[0],
+                "c_dac_h":      c_dacs[1],
+                "tau":          interpolate(tau_points[range_bit], temp),
             }
             window = 4096 if range_bit == 0 else 2048
-            _, _, code = run_model(binary, parameters, leakage, range_bit, 16, until_valid=True)
+            _, _, _, code = run_model(binary, parameters, leakage, range_bit, 16, until_valid=True)
             ideal = leakage * window / (k.Q_NOM_FC[range_bit] * 1e-15 * k.F_CLK_HZ)
             rows.append((corner_name, "LH"[range_bit], temp, leakage * 1e9, code, ideal))
 
@@ -327,6 +437,9 @@ def transfer_mode(folder, output):
         handle.write("corner,range,temp_c,leakage_na,code,ideal_code\n")
         for row in rows:
             handle.write("%s,%s,%d,%.6g,%d,%.2f\n" % row)
+    for bit, points in thresholds.items():
+        for temp, threshold in points:
+            show("threshold_%s_%d_mv" % ("LH"[bit], temp), threshold * 1e3)
     show("transfer_rows", len(rows))
 
 

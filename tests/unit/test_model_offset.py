@@ -35,7 +35,7 @@ def binary(tmp_path_factory):
 
 def count(binary, range_bit, threshold):
     parameters = dict(TYPICAL, threshold=threshold)
-    bits, _, _ = model_bench.run_model(binary, parameters, LEAKAGE[range_bit], range_bit, k.CYCLES)
+    bits, _, _, _ = model_bench.run_model(binary, parameters, LEAKAGE[range_bit], range_bit, k.CYCLES)
     start = loop_count.window_start(bits)
     return sum(bits[start:]), k.CYCLES - start
 
