@@ -7,6 +7,7 @@ error between them from the run folder that signoff sim left, or with
 --model the model's count against the transistor loop's."""
 
 import glob
+import math
 import os
 import sys
 
@@ -56,17 +57,21 @@ def model_report(folder, config=CONFIG):
         raise ValueError("%s holds %d model runs, not one" % (folder, len(runs)))
     values = figures(runs[0])
     names = ("model_count", "model_window", "loop_count", "loop_window", "count_error_pct",
-             "node_leakage_na", "swing_v", "tau_us")
-    missing = [name for name in names if name not in values]
+             "model_corrected_count", "loop_corrected_count", "corrected_error_pct",
+             "node_leakage_na", "v_ref_v", "v_pre_v", "swing_v", "tau_us")
+    missing = [name for name in names if not math.isfinite(values.get(name, math.nan))]
     if missing:
         raise ValueError("%s lacks %s" % (runs[0], ", ".join(missing)))
     return "\n".join([
         "run            %s" % os.path.basename(os.path.dirname(runs[0])),
-        "fit            node leakage %.4g nA, swing %.4g V, tau %.4g us" % (
-            values["node_leakage_na"], values["swing_v"], values["tau_us"]),
-        "model          %d pulses in %d cycles" % (values["model_count"], values["model_window"]),
-        "transistors    %d pulses in %d cycles" % (values["loop_count"], values["loop_window"]),
+        "fit            node leakage %.4g nA, V_REF %.4g V, V_PRE %.4g V, swing %.4g V, tau %.4g us" % (
+            values["node_leakage_na"], values["v_ref_v"], values["v_pre_v"], values["swing_v"], values["tau_us"]),
+        "model          %d pulses in %d cycles, %.2f node-corrected" % (
+            values["model_count"], values["model_window"], values["model_corrected_count"]),
+        "transistors    %d pulses in %d cycles, %.2f node-corrected" % (
+            values["loop_count"], values["loop_window"], values["loop_corrected_count"]),
         "count error    %+.2f %% (limit 3 %%)" % values["count_error_pct"],
+        "corrected      %+.2f %% per cycle of each window" % values["corrected_error_pct"],
         "netlists       %s" % results_table.sources(results_table.load(config))["model"],
     ])
 
