@@ -127,9 +127,11 @@ def transfer_text(rows, run):
     out = [
         "Every figure of this section comes from the real-number model, fitted at each corner from "
         "that corner's block benches (drawn core extracted, other blocks schematic), with the "
-        "sampler and the decimator as RTL. Each code is the first whole window after reset (4096 "
-        "cycles in range L, 2048 in range H), and the ideal code is the node's leakage over the "
-        "window divided by Q_NOM f_CLK. %s" % run,
+        "sampler and the decimator as RTL. V_REF and V_PRE are the ladder bench's taps at each "
+        "temperature. The comparator's node-referred threshold is simulated at both ends of each "
+        "range (40 and 85 C, 80 and 125 C) and interpolated linearly in temperature between them. "
+        "Each code is the first whole window after reset (4096 cycles in range L, 2048 in range H), "
+        "and the ideal code is the node's leakage over the window divided by Q_NOM f_CLK. %s" % run,
         "",
     ]
     for name in ("L", "H"):
