@@ -10,18 +10,15 @@ Addleak reference ladder taps
 vref_in  vri_src  0    {vri}
 rri      vri_src  vri  100
 
-xladder  vri vpre vref 0  addleak_ladder
+xladder  vri vpre vref vrst rst 0  addleak_ladder
 
 cwire_vpre  vpre  0  30f
 cwire_vref  vref  0  30f
 
-* The reset tap and its tie are wired up even while the ladder has no such
-* pins, so that a ladder with VRST and RST needs only its instance line
-* changed. RST is held low (tie off) and the bleed keeps VRST defined.
+* RST held low, so the tie between V_REF and V_RST is off as in operation
 vrst_in  rst_src  0    0
 rrst_in  rst_src  rst  10k
 cwire_vrst  vrst  0    30f
-rbleed_vrst vrst  0    1e12
 
 * ------------------------------------------------------------------------------
 * Run
@@ -48,7 +45,7 @@ meas tran rst_level find v(vrst) at=2u
 meas tran pre_early find v(vpre) at=1.5u
 meas tran ref_early find v(vref) at=1.5u
 
-if vri_level <= 0 | pre_level <= 0 | ref_level <= 0
+if vri_level <= 0 | pre_level <= 0 | ref_level <= 0 | rst_level <= 0
   echo "error: the ladder taps were not measured"
 end
 if abs(pre_level - pre_early) > 10u | abs(ref_level - ref_early) > 10u
@@ -58,10 +55,6 @@ end
 echo "vri_v = $&vri_level"
 echo "v_pre_v = $&pre_level"
 echo "v_ref_v = $&ref_level"
-
-* a four-pin ladder leaves VRST on its bleed at 0 V
-if rst_level > 0.1 * vri_level
-  echo "v_rst_v = $&rst_level"
-end
+echo "v_rst_v = $&rst_level"
 .endc
 .end
