@@ -232,16 +232,10 @@ def test_vref_rise_covers_the_window_only(tmp_path, capsys, kicks, worst):
     assert figures(capsys)["vref_rise_uv"] == pytest.approx(worst, rel=1e-6)
 
 
-def test_corrected_count_is_the_droop_in_packets(tmp_path):
-    # The window opens at cycle 1 and holds 199 cycles of 0.8 mV droop, and a
-    # pulse lifts the node by 2 mV, so the corrected count is 199 * 0.4 however
-    # the pulses fall and however far the node has walked.
-    for bits in ([0, 1] + pattern(2, 5, cycles=198), [0, 1] + pattern(1, 2, cycles=198)):
-        write_run(tmp_path, bits, step=0.002, droop=0.0008)
-        got = loop_count.loop_figures(str(tmp_path / "loop_wave.txt"), str(tmp_path / "loop_figures.txt"), 0)
-        assert got["window_cycles"] == 199
-        assert got["step_mv"] == pytest.approx(2.0, abs=1e-6)
-        assert got["corrected_count"] == pytest.approx(79.6, abs=1e-6)
+def test_node_change_over_the_window(tmp_path):
+    # 151.2 mV of droop against 48 shares of 2 mV
+    write_run(tmp_path, HELD)
+    assert loop_figures(tmp_path)["node_change_mv"] == pytest.approx(-55.2, rel=1e-9)
 
 
 def test_corrected_count_refuses_a_step_that_is_not_a_rise():

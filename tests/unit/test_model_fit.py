@@ -5,7 +5,6 @@
 import math
 import os
 import sys
-import types
 
 import pytest
 
@@ -50,19 +49,22 @@ def test_offset_below_vref_adds_drive():
     assert c_dac * 1e15 == pytest.approx(9.352415, rel=1e-6)
 
 
-def test_parameters_of_both_ranges():
-    corner = types.SimpleNamespace(vri=1.5)
-    packets = {0: PACKET_L, 1: PACKET_H}
-    parameters, taus = model_bench.model_parameters(corner, C_NODE, 1e-9, 2e-3, 5e-3, packets)
-    assert parameters["v_ref"] == pytest.approx(0.55, rel=1e-12)
-    assert parameters["v_pre"] == pytest.approx(1.45, rel=1e-12)
-    assert parameters["c_dac_l"] * 1e15 == pytest.approx(10.0, rel=1e-9)
-    assert parameters["c_dac_h"] * 1e15 == pytest.approx(166.0, rel=1e-9)
-    assert parameters["threshold"] == 2e-3
+def test_release_step_is_taken_back_to_the_rise_of_rst_n():
     # 1 nA on 2.49 pF droops 0.3976 mV in the 0.99 us before the read
-    assert parameters["release_step"] * 1e3 == pytest.approx(5.397590, rel=1e-6)
-    assert taus[0] * 1e6 == pytest.approx(0.9102392, rel=1e-7)
-    assert taus[1] * 1e6 == pytest.approx(1.4426950, rel=1e-7)
+    assert model_bench.release_step(5e-3, 1e-9, C_NODE) * 1e3 == pytest.approx(5.397590, rel=1e-6)
+
+
+def test_groups_of_both_ranges_at_their_upper_temperatures():
+    # a packet at a range's lower end, where the pattern lets the node walk,
+    # must not enter the fit
+    nodes = {40: (0.02e-9, 2.0e-12), 85: (1e-9, C_NODE), 125: (20e-9, C_NODE)}
+    taps = {temp: {"pre": 1.45, "ref": 0.55} for temp in nodes}
+    packets = {(0, 40): dict(PACKET_L, q=2 * PACKET_L["q"]), (0, 85): PACKET_L, (1, 125): PACKET_H}
+    c_dacs = model_bench.range_groups(nodes, taps, packets)
+    assert c_dacs[0] * 1e15 == pytest.approx(10.0, rel=1e-9)
+    assert c_dacs[1] * 1e15 == pytest.approx(166.0, rel=1e-9)
+    assert model_bench.swing_tau(0.6, SPAN) * 1e6 == pytest.approx(0.9102392, rel=1e-7)
+    assert model_bench.swing_tau(0.45, SPAN) * 1e6 == pytest.approx(1.4426950, rel=1e-7)
 
 
 # ------------------------------------------------------------------------------
