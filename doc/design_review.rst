@@ -373,25 +373,6 @@ the part that covers it.
      - low
      - RST_N's delay counts from CLK's fall
      - row flow_setup_slack; doc/failures/flow-reset-recovery-edge.rst
-   * - M6
-     - the transfer took one comparator threshold per corner, simulated at
-       the corner's own temperature, and V_REF and V_PRE as 11/30 and 29/30
-       of VRI
-     - low
-     - benches/ladder.sp gives the taps at each temperature in both modes,
-       and the threshold is simulated at both ends of each range and
-       interpolated linearly between them
-     - make transfer; tests/unit/test_model_correction.py
-   * - M7
-     - the trim leans on the model in the middle of each range, where a
-       200-cycle run holds about 10 pulses in range L at 65 C, so one pulse
-       is 10% of the raw count
-     - medium
-     - the model and the transistor loop are compared on the node-corrected
-       count per cycle of each one's window, with the loop bench's
-       correction applied to both
-     - rows model_corrected_L_mid and model_corrected_H_mid at typical;
-       tests/unit/test_model_correction.py
 
 The planted faults are listed below. Each is a patch that signoff applies to
 a copy, and each says in its first lines that it is a deliberate test bug.
@@ -527,7 +508,8 @@ or record that now answers it and the parts that cover it.
        interpolated between them
      - model bench at every corner; rows model_corrected_L_mid (65 C) and
        model_corrected_H_mid (105 C) at typical, which compare the model
-       with the transistor loop on the node-corrected count (within 3%)
+       with the transistor loop on the node-corrected count (within 3%);
+       tests/unit/test_model_correction.py
    * - D8
      - range L's group is 54% MIM and 46% wire and junction (3.9 fF of
        top-plate wire), so the timed charge over-corrects. Range L read
