@@ -141,7 +141,7 @@ power: all
 	$(SIGNOFF_SIM) power --corner typical --at temp=125 --at range=1 --samples 0 --out build/sim/power | grep -v '^row '
 
 # the model's code against temperature in both ranges at every corner, with
-# the decimator's own windows, and its linearity, outside CI; about 6 minutes
+# the decimator's own windows, and its linearity, outside CI; about 10 minutes
 transfer: all
 	@mkdir -p build/model
 	@for corner in typical slow fast; do \

@@ -224,7 +224,7 @@ other targets are listed in the table below.
 | `make logic` | Icarus reset test, the Verilator testbench (open-loop and closed-loop with the real-number model), then the OpenROAD flow |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners (doc/flow.rst), about 90 s |
 | `make model RANGE=L` | the block benches at one corner (CORNER), the real-number model fitted from them, and the model's pulse count against the transistor loop's at 85 C (L) or 125 C (H), raw and node-corrected, about four minutes |
-| `make transfer` | the model's CODE against temperature in both ranges at every corner, with the decimator's windows, and its linearity, into the datasheet, outside CI, about six minutes |
+| `make transfer` | the model's CODE against temperature in both ranges at every corner, with the decimator's windows, and its linearity, into the datasheet, outside CI, about ten minutes on three cores |
 | `make power` | each block's draw at typical, range H, 125 C, outside CI |
 | `make plots` | the datasheet's plots from the last sign-off run (doc/plots) |
 
