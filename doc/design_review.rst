@@ -508,7 +508,8 @@ or record that now answers it and the parts that cover it.
        interpolated between them
      - model bench at every corner; rows model_corrected_L_mid (65 C) and
        model_corrected_H_mid (105 C) at typical, which compare the model
-       with the transistor loop on the node-corrected count (within 3%)
+       with the transistor loop on the node-corrected count (within 3%);
+       tests/unit/test_model_correction.py
    * - D8
      - range L's group is 54% MIM and 46% wire and junction (3.9 fF of
        top-plate wire), so the timed charge over-corrects. Range L read

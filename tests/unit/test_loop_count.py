@@ -232,6 +232,20 @@ def test_vref_rise_covers_the_window_only(tmp_path, capsys, kicks, worst):
     assert figures(capsys)["vref_rise_uv"] == pytest.approx(worst, rel=1e-6)
 
 
+def test_node_change_over_the_window(tmp_path):
+    # 151.2 mV of droop against 48 shares of 2 mV
+    write_run(tmp_path, HELD)
+    assert loop_figures(tmp_path)["node_change_mv"] == pytest.approx(-55.2, rel=1e-9)
+
+
+def test_corrected_count_refuses_a_step_that_is_not_a_rise():
+    assert loop_count.corrected_count(12, 3e-3, 2e-3) == pytest.approx(10.5, abs=1e-12)
+    with pytest.raises(loop_count.WaveError):
+        loop_count.corrected_count(12, 3e-3, 0.0)
+    with pytest.raises(loop_count.WaveError):
+        loop_count.pulse_step([-1e-3], [-0.5e-3])
+
+
 # ------------------------------------------------------------------------------
 # Supply shift
 # ------------------------------------------------------------------------------
