@@ -10,6 +10,7 @@ rri     vri_src vri 100
 xladder vri vtap vref vrst rst 0 addleak_ladder
 cwire_vtap vtap 0 30f
 cwire_vref vref 0 30f
+cwire_vrst vrst 0 30f
 
 * clock and reset released at 5 us
 vclk    clk_src 0 pulse(0 {vdd} 0 5n 5n 995n 2u)

@@ -9,7 +9,7 @@
 # the extracted ones, so the same figure serves a schematic run. It is a
 # design constant and is never refit for a corner or a sample.
 Q_NOM_FC = {
-    0: 7.503,     # range L
+    0: 7.497,     # range L
     1: 77.54,     # range H
 }
 
