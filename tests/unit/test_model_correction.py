@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import addleak_constants as k  # noqa: E402
 import loop_count  # noqa: E402
 import model_bench  # noqa: E402
+from test_model_offset import TYPICAL  # noqa: E402
 
 
 # ------------------------------------------------------------------------------
@@ -153,17 +154,8 @@ def test_missing_or_garbled_model_output_fails(text):
 # ------------------------------------------------------------------------------
 # The model itself
 # ------------------------------------------------------------------------------
-# Typical-corner parameters typed in from the model bench (range L, 85 C)
-PARAMETERS = {
-    "c_node":       2.78e-12,
-    "v_ref":        0.55,
-    "v_pre":        1.45,
-    "tau":          0.808e-6,
-    "c_dac_l":      12.96e-15,
-    "c_dac_h":      131.3e-15,
-    "release_step": 5.4e-3,
-    "threshold":    0.0,
-}
+# the typical-corner figures that the offset tests type in
+PARAMETERS = dict(TYPICAL, threshold=0.0)
 
 
 def test_model_edges_give_the_leakage_back(tmp_path):

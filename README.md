@@ -67,7 +67,7 @@ The operating point is listed in the table below.
 | Bank | 316 cap_mim_m3_1 units of 1.65 um, about 2 pF |
 | R_BANK | res_high_po, 0.35 um by 360 um, T/(R C) about 1.3 at typical |
 | DAC | 1 unit (range L) or 16 units (range H) of the same geometry, drawn |
-| Q_NOM | 8.052 fC (range L), 77.84 fC (range H), extracted |
+| Q_NOM | 7.497 fC (range L), 77.54 fC (range H), extracted |
 | f_CLK | 500 kHz |
 
 The DAC's and the bank's switch drivers run from VRI, so that no gate swing
@@ -172,10 +172,19 @@ Configuration addleak_sense_diode:
 <!-- results end -->
 
 At 40 C the diode leaks about 20 pA, so the node droops about 15 uV a cycle,
-and a 200-cycle run from reset often holds no pulse. The row estimate_L_cold
-is a stretch row for that reason, and the supply row at 40 C judges the
-node-corrected density, which resolves the droop without a pulse. The
-decimator's 4096-cycle window is what resolves the cold end.
+and a 200-cycle run from reset often holds no pulse, so the estimate at
+40 C is not judged on transistors. The supply row at 40 C judges the
+node-corrected density, which resolves the droop without a pulse, and the
+decimator's 4096-cycle window resolves the cold end in the model's code
+transfer (doc/datasheet.md, Section 6).
+
+The restore bench judges the node against a quiet copy of the settled V_REF
+level. At 125 C the diode's own 20.5 nA flows through the reset switch, the
+tie and the V_RST tap while reset is held, so the node settles about 0.5 mV
+below that level, and restore_cycles and restore_cycles_low_supply miss
+their 0.1 mV there (doc/failures/restore-ir-drop-quiet-copy.rst). The loop
+does not depend on it, because its window opens at the first pulse after a
+cycle without one.
 
 The kit's crossed passive sections, res high with cap low and the reverse,
 which signoff's corners do not hold, cannot be cancelled by any R-C network.

@@ -116,7 +116,7 @@ The conditions below are those of the sign-off corners.
 | VRI | 1.50 V through 100 Ohm |
 | V_PRE, V_REF, V_RST | 1.45 V, 0.55 V and 0.55 V |
 | f_CLK | 500 kHz |
-| Q_NOM | 8.052 fC (range L), 77.84 fC (range H), extracted |
+| Q_NOM | 7.497 fC (range L), 77.54 fC (range H), extracted |
 
 Q_NOM is the mean charge into the node per pulse in the dac bench at typical
 (range L at 85 C, range H at 125 C) with the drawn cells extracted. It is a
