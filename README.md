@@ -77,9 +77,9 @@ Q_NOM is the mean charge into the node per pulse, through the DAC's own node
 pin, in the dac bench at the typical corner (range L at 85 C, range H at
 125 C), with the drawn cells simulated from their extracted netlists. It is
 never refit for a corner or a sample. The schematic's top-plate wire loads
-equal the extracted ones, and the schematic gives 8.041 fC and 78.06 fC in
+equal the extracted ones, and the schematic gives 7.507 fC and 77.75 fC in
 the same bench, within 0.3% (signoff sim dac --schematic -D drawn=cells,
-commit c180186).
+commit fdfce5b).
 
 ## 2 Results
 
@@ -193,20 +193,19 @@ crossings of the corners, and writes its report to doc/crossings.rst. Its
 misses stand in signoff/pending.
 
 `make code-window` compares the decimator's CODE over one whole range H
-window at the fast corner and 125 C. On commit d1c32c7 (2026-12-22, reset
-switch and sense diode extracted, the DAC, the comparator and the buffer's
-earlier input stage from their schematics) CODE was 1244 at 1.62 V and at
-1.98 V, a shift of 0 against a resolution of one code (0.08%).
+window at the fast corner and 125 C. On commit 3252c10 (2026-12-22, drawn
+core extracted) CODE was 1117 at 1.62 V and at 1.98 V, a shift of 0
+against a resolution of one code (0.09%).
 
 The packet follows the clock's low phase. `make duty` (typical, drawn core
-extracted, commit 3252c10, 2026-12-22) gives +0.94% and -0.99% of packet at
-49% and 51% duty in range L and +0.43% and -0.46% in range H, where the
-fixed RECHARGE pattern lets the node drift by up to 6.2 mV away from 50%
+extracted, commit fdfce5b, 2026-12-22) gives +0.94% and -1.13% of packet at
+49% and 51% duty in range L and +0.42% and -0.45% in range H, where the
+fixed RECHARGE pattern lets the node drift by up to 5.9 mV away from 50%
 duty and so understates the move. One point of duty is 2% of the low phase,
 so the packet follows the low phase with a sensitivity of about 0.5, and a
 1% error of the clock's frequency moves it by about 0.5%. The clock must
 therefore hold 50 +/- 0.5% duty and 500 kHz +/- 1%. At 50% duty the
-charge lasts 0.9 ns (range L) and 0.5 ns (range H) longer than the clock's
+charge lasts 1.0 ns (range L) and 0.4 ns (range H) longer than the clock's
 low phase in the same run.
 
 ## 3 Use
