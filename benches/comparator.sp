@@ -75,10 +75,13 @@ let nominal = v(nominal)[0]
 set nominal = "$&nominal"
 destroy all
 
+* The corner's own supply is one of the three, so its centre is kept from
+* that search rather than searched again
 set failed = 0
+set found = 0
 set stop = 120n
 set tmax = 50p
-foreach supply $nominal 1.62 1.80 1.98
+foreach supply 1.62 1.80 1.98
   alterparam vsup = $supply
   let half = $supply / 2
   set half = "$&half"
@@ -124,7 +127,12 @@ foreach supply $nominal 1.62 1.80 1.98
   end
   if $supply = $nominal
     set centre_nominal = $centre
+    set found = 1
   end
+end
+if $found = 0
+  set failed = 1
+  echo error: the corner's supply $nominal V is none of 1.62, 1.80 and 1.98 V
 end
 
 if $failed = 0

@@ -72,9 +72,9 @@ module addleak_analog_model (
     // Q = C_DAC C_INT / (C_DAC + C_INT) (V_TOP - V_NODE), with V_NODE as it
     // stood when the share closed, SHARE_NS after the rise
     function automatic real share(input real plate, input real c_dac);
-        real level;
-        level = node + leakage / c_node * (($realtime - rise_time - SHARE_NS) * 1e-9);
-        return c_dac / (c_node + c_dac) * (plate - level);
+        real closed;
+        closed = node + leakage / c_node * (($realtime - rise_time - SHARE_NS) * 1e-9);
+        return c_dac / (c_node + c_dac) * (plate - closed);
     endfunction
 
     // V_TOP = V_REF + (V_PRE - V_REF) (1 - exp(-T / (R C))), T the low phase

@@ -45,8 +45,8 @@ CASE = re.compile(r"^(\w+?)_range_([-\d.]+)_temp_([-\d.]+)(?:_sample_(\d+))?$")
 SHOWN_CYCLES = 8
 FIRST_CYCLE  = (k.CYCLES - SHOWN_CYCLES) // 2
 
-# The bank reset kicks V_REF by a few hundred mV just after each CLK rise,
-# far above the node's own steps. The node axis is therefore scaled to the
+# The comparator's clock kicks V_REF by about 5 mV at each CLK edge, above
+# the node's own steps in range L. The node axis is therefore scaled to the
 # last 0.8 us of each cycle, where V_REF has settled, and the kicks run off
 # the plot.
 SETTLED_S = 1.2e-6

@@ -260,14 +260,14 @@ def write_supply(folder, low, high):
         write_run(folder, bits, prefix="supply_" + side, rise=rise, droop=droop, vdd=vdd)
 
 
-# Cycles 20 to 119 hold 40 pulses of the low pattern (node +10 mV, density
-# 35) and 33 of the high one (node -7.5 mV, density 36.75).
+# Cycles 20 to 79 hold 24 pulses of the low pattern (node +6 mV, density
+# 21) and 20 of the high one (node -4.1 mV, density 22.05).
 def test_supply_shift_known_answer(tmp_path, capsys):
     write_supply(tmp_path, (LOW_BITS, 2e-3, 0.7e-3, 1.62), (HIGH_BITS, 2e-3, 0.735e-3, 1.98))
     assert run(tmp_path, "--supply") == 0
     got = figures(capsys)
-    assert got["count_low"] == 40
-    assert got["count_high"] == 33
+    assert got["count_low"] == 24
+    assert got["count_high"] == 20
     assert got["shift_pct"] == pytest.approx(5.0, rel=1e-6)
 
 
@@ -275,16 +275,16 @@ def test_supply_shift_swapped_runs(tmp_path, capsys):
     write_supply(tmp_path, (HIGH_BITS, 2e-3, 0.735e-3, 1.62), (LOW_BITS, 2e-3, 0.7e-3, 1.98))
     assert run(tmp_path, "--supply") == 0
     got = figures(capsys)
-    assert got["count_low"] == 33
-    assert got["count_high"] == 40
+    assert got["count_low"] == 20
+    assert got["count_high"] == 24
     assert got["shift_pct"] == pytest.approx(-4.761905, rel=1e-5)
 
 
 def test_supply_shift_averages_the_step_of_both_runs(tmp_path, capsys):
-    # step 2.1 mV: densities 40 - 10 / 2.1 and 33 + 0.9 / 2.1
+    # step 2.1 mV: densities 24 - 6 / 2.1 and 20 + 0.1 / 2.1
     write_supply(tmp_path, (LOW_BITS, 2e-3, 0.7e-3, 1.62), (HIGH_BITS, 2.2e-3, 0.735e-3, 1.98))
     assert run(tmp_path, "--supply") == 0
-    assert figures(capsys)["shift_pct"] == pytest.approx(-5.135135, rel=1e-6)
+    assert figures(capsys)["shift_pct"] == pytest.approx(-5.180180, rel=1e-6)
 
 
 def test_supply_correction_removes_node_change():
@@ -395,7 +395,8 @@ def test_missing_files_fail(tmp_path):
 
 def test_damaged_supply_run_fails(tmp_path, capsys):
     write_supply(tmp_path, (LOW_BITS, 2e-3, 0.7e-3, 1.62), (HIGH_BITS, 2e-3, 0.735e-3, 1.98))
-    damage_wave(tmp_path, WAVE_DAMAGE["truncated file"], prefix="supply_high")
+    # the supply window ends at cycle 80, so the wave is cut at cycle 40
+    damage_wave(tmp_path, lambda lines: lines[:len(lines) // 5], prefix="supply_high")
     assert run(tmp_path, "--supply") == 1
     assert capsys.readouterr().out == ""
 

@@ -323,14 +323,20 @@ behind each one.
 ## 10 Known limits
 
 The kit's crossed passive sections, res high with cap low and the reverse,
-cannot be cancelled by any R-C network. `make crossings` (doc/crossings.rst)
-reads +12.7% and -12.3% in range H there against the 10% limit, and +6.1%
-and -8.8% in range L. The same run finds CLK_S 144.7 ns after CLK at fast,
-125 C and 1.62 V and 262.8 ns after it at ff with res and cap high, against
-150 to 200 ns, and V_REF still 1.29 mV off in the last 100 ns of the bank
-reset at ff with res and cap high, against 1 mV. The sampler and the share
-kept their order in every case. A two-point trim would remove the crossed
-sections' error.
+cannot be cancelled by any R-C network. `make crossings` (doc/crossings.rst,
+commit fdfce5b) reads +13.98% and -11.58% in range H there against the 10%
+limit, and +6.23% and -8.95% in range L. The same run finds CLK_S 145.0 ns
+after CLK at fast, 125 C and 1.62 V, 120.2 ns after it at ss with res and
+cap low and 263.0 ns after it at ff with res and cap high, against 150 to
+200 ns. The sampler and the share kept their order in every case. A
+two-point trim would remove the crossed sections' error.
+
+The restore bench judges the node against a quiet copy of the settled V_REF
+level. At 125 C the diode's own 20.5 nA flows through the reset switch, the
+tie and the V_RST tap while reset is held, so the node leaves reset about
+0.5 mV below that level, against the 0.1 mV of restore_cycles. The loop
+does not depend on it, because its window opens at the first pulse after a
+cycle without one.
 
 At 40 C the diode leaks about 20 pA, so a 200-cycle run from reset often
 holds no pulse and the estimate at 40 C is not judged on transistors. The
