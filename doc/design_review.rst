@@ -65,7 +65,7 @@ that made them.
      - the L unit sits at the array edge beside its switches, and Q_NOM is
        taken again from the extracted DAC; the schematic carries the
        extracted top-plate wire loads, so one Q_NOM serves both
-     - row dac_l_extra of the DAC's own configuration (at most 4.8 fF);
+     - row dac_l_extra of the DAC's own configuration (at most 3.8 fF);
        planted layout fault tests/faults/dac-l-unit-at-centre.patch, which
        fails it; dac bench on the schematic and on the extracted netlist
    * - R6
@@ -553,5 +553,6 @@ pair, which delays both CHG edges, now carries about 80 fF in each stage
 the loop runs that no row of the specification needs were cut. The stretch
 row estimate_L_cold, which never yielded a value, was removed and stands in
 signoff/pending as a removed row, supply_shift_L_cold runs at typical only,
-and the supply bench judges the node-corrected density over cycles 20 to
-120.
+the supply bench judges the node-corrected density over cycles 20 to 80,
+the comparator bench searches each supply's threshold once, and the longest
+benches (model and supply) are listed first so that they start first.

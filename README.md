@@ -265,12 +265,12 @@ count from 69 to 66 pulses.
 
 ## 6 Open items
 
-signoff/pending lists what is still open, each with its figure: the stretch
-row at 40 C, the misses that `make crossings` found on the kit's crossed
-passive sections and at the crossings of the corners (run before the ladder
-and well-filter changes of commit c180186, and not run again since), and the
-CI time. The attempts on the estimate over the corners are in
-doc/corner_attempts.rst, and those on V_REF's settling in
-doc/failures/loop-reference-kick.rst. The design review and the tests that
-cover each finding are in doc/design_review.rst, and each design failure has
-a short note under doc/failures/.
+signoff/pending lists what is still open, each with its figure: the cold
+estimate row that was removed, the stretch row estimate_L_tight at slow,
+the restore rows at 125 C, the misses that `make crossings` found on the
+kit's crossed passive sections and at the crossings of the corners, and the
+CI time where it is over its aim. The attempts on the estimate over the
+corners and on the range L top plate are in doc/corner_attempts.rst. The
+design review and the tests that cover each finding are in
+doc/design_review.rst, and each design failure has a short note under
+doc/failures/.
