@@ -191,14 +191,28 @@ dash marks a figure that the named run does not give.
      - +0.85%
      - +0.85%
      - +2.79%
-@ATTEMPT4@
+   * - 4, the range L switches share their top-plate diffusions in one
+       guard ring (range L wire 3.92 to 3.17 fF), V_RST's wire estimate in
+       the charge fixture; Q_NOM 7.497 fC and 77.54 fC
+     - sign-off run of .ci/run, commit eab299d
+     - L
+     - -0.51%
+     - +5.16%
+     - -1.70%
+   * -
+     -
+     - H
+     - +0.46%
+     - +1.43%
+     - +3.36%
+
 
 Every binding row is met at every corner from the first attempt on. The
 stretch row estimate_L_tight is missed at slow from attempt 2 on, because
 the range L group is only 54 to 59% MIM and the timed charge over-corrects
 the rest (Section 1). Attempt 2 moved the figure from +4.54% to +5.51%,
 and attempt 3 to +5.77%. The shared diffusions of attempt 4 bring it
-back to @L_SLOW@. A larger MIM share would need a second unit in range L,
+back to +5.16%, still over the stretch row's 5%. A larger MIM share would need a second unit in range L,
 which halves its pulse count and doubles its quantization step in a 200-cycle
 window, or a change to the array. The kit's crossed passive sections, where
 no R-C network can cancel, are recorded by make crossings in the crossings
