@@ -186,9 +186,10 @@ transfer (doc/datasheet.md, Section 6).
 
 The restore bench judges the node against a quiet copy of the settled V_REF
 level. At 125 C the diode's own 20.5 nA flows through the reset switch, the
-tie and the V_RST tap while reset is held, so the node settles about 0.5 mV
-below that level, and restore_cycles and restore_cycles_low_supply miss
-their 0.1 mV there (doc/failures/restore-ir-drop-quiet-copy.rst). The loop
+tie and the ladder taps while reset is held, so the node settles 0.31 to
+0.42 mV below that level (sign-off run of eab299d), and restore_cycles and
+restore_cycles_low_supply miss their 0.1 mV there
+(doc/failures/restore-ir-drop-quiet-copy.rst). The loop
 does not depend on it, because its window opens at the first pulse after a
 cycle without one.
 

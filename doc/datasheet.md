@@ -340,10 +340,10 @@ two-point trim would remove the crossed sections' error.
 
 The restore bench judges the node against a quiet copy of the settled V_REF
 level. At 125 C the diode's own 20.5 nA flows through the reset switch, the
-tie and the V_RST tap while reset is held, so the node leaves reset about
-0.5 mV below that level, against the 0.1 mV of restore_cycles. The loop
-does not depend on it, because its window opens at the first pulse after a
-cycle without one.
+tie and the ladder taps while reset is held, so the node leaves reset 0.31
+to 0.42 mV below that level (sign-off run of eab299d), against the 0.1 mV
+of restore_cycles. The loop does not depend on it, because its window opens
+at the first pulse after a cycle without one.
 
 At 40 C the diode leaks about 20 pA, so a 200-cycle run from reset often
 holds no pulse and the estimate at 40 C is not judged on transistors. The
