@@ -13,6 +13,11 @@ Addleak comparator testbench
 .param tdel    = 20n
 .param tperiod = 2u
 .param tedge   = 5n
+* 3 searches the threshold at 1.62, 1.80 and 1.98 V and then times the
+* decision and the supply current; 1 searches the corner's own supply alone,
+* which is all the model bench takes from this deck.
+.param searches = 3
+.csparam searches = {searches}
 
 * ------------------------------------------------------------------------------
 * Supplies and reference
@@ -81,7 +86,12 @@ set failed = 0
 set found = 0
 set stop = 120n
 set tmax = 50p
-foreach supply 1.62 1.80 1.98
+if searches = 1
+  set supplies = ( $nominal )
+else
+  set supplies = ( 1.62 1.80 1.98 )
+end
+foreach supply $supplies
   alterparam vsup = $supply
   let half = $supply / 2
   set half = "$&half"
@@ -127,6 +137,7 @@ foreach supply 1.62 1.80 1.98
   end
   if $supply = $nominal
     set centre_nominal = $centre
+    set threshold_nominal = $threshold
     set found = 1
   end
 end
@@ -136,59 +147,66 @@ if $found = 0
 end
 
 if $failed = 0
-  echo threshold_162_mv = $threshold_162
-  echo threshold_180_mv = $threshold_180
-  echo threshold_198_mv = $threshold_198
-  let shift = $threshold_198 - $threshold_162
-  echo threshold_shift_mv = $&shift
+  echo threshold_nominal_mv = $threshold_nominal
+  if searches > 1
+    echo threshold_162_mv = $threshold_162
+    echo threshold_180_mv = $threshold_180
+    echo threshold_198_mv = $threshold_198
+    let shift = $threshold_198 - $threshold_162
+    echo threshold_shift_mv = $&shift
+  end
 end
+
+* The model bench asks for the threshold alone (searches = 1)
+if searches > 1
 
 * ==============================================================================
 * Decision time at the corner's supply
 * ==============================================================================
-alterparam vsup = $nominal
-let half = $nominal / 2
-set half = "$&half"
-foreach overdrive 10u 1m
-  let level = $centre_nominal - $overdrive
-  set level = "$&level"
-  alterparam vin = $level
-  reset
-  tran 0.1n $stop 0 $tmax
-  let t_clock = -1
-  let t_comp = -1
-  meas tran t_clock when v(clk)=$half rise=1
-  meas tran t_comp when v(comp)=$half rise=1
-  if t_clock > 0 & t_comp > t_clock
-    let decision = 1e9 * (t_comp - t_clock)
-    if $overdrive = 10u
-      echo decision_10uv_ns = $&decision
+  alterparam vsup = $nominal
+  let half = $nominal / 2
+  set half = "$&half"
+  foreach overdrive 10u 1m
+    let level = $centre_nominal - $overdrive
+    set level = "$&level"
+    alterparam vin = $level
+    reset
+    tran 0.1n $stop 0 $tmax
+    let t_clock = -1
+    let t_comp = -1
+    meas tran t_clock when v(clk)=$half rise=1
+    meas tran t_comp when v(comp)=$half rise=1
+    if t_clock > 0 & t_comp > t_clock
+      let decision = 1e9 * (t_comp - t_clock)
+      if $overdrive = 10u
+        echo decision_10uv_ns = $&decision
+      else
+        echo decision_1mv_ns = $&decision
+      end
     else
-      echo decision_1mv_ns = $&decision
+      echo error: COMP did not rise for $overdrive of overdrive
     end
-  else
-    echo error: COMP did not rise for $overdrive of overdrive
+    destroy all
   end
-  destroy all
-end
 
 * ==============================================================================
 * Average current at 1.80 V
 * ==============================================================================
 * Two cycles, the first one toggling the latch, as at a pulse density of 0.5.
-alterparam vsup = 1.80
-let level = $centre_nominal - 1m
-set level = "$&level"
-alterparam vin = $level
-reset
-tran 1n 4.02u 0 0.1n
-let current = 1
-meas tran current avg i(vcmp) from=20n to=4.02u
-if current < 0
-  let supply_ua = -1e6 * current
-  echo supply_ua = $&supply_ua
-else
-  echo error: no average supply current
+  alterparam vsup = 1.80
+  let level = $centre_nominal - 1m
+  set level = "$&level"
+  alterparam vin = $level
+  reset
+  tran 1n 4.02u 0 0.1n
+  let current = 1
+  meas tran current avg i(vcmp) from=20n to=4.02u
+  if current < 0
+    let supply_ua = -1e6 * current
+    echo supply_ua = $&supply_ua
+  else
+    echo error: no average supply current
+  end
 end
 
 .endc

@@ -7,8 +7,8 @@ Addleak loop at both supply ends
 .model addleak_logic_model d_cosim(simulation="$ROOT/build/logic/addleak_logic.so")
 
 * cycle 0 starts at the first CLK rise after release, 6 us; the run ends at
-* cycle 80, because the node-corrected density needs no whole window
-.tran 20n 166.5u
+* cycle 50, because the node-corrected density needs no whole window
+.tran 20n 106.5u
 .save v(dout) v(vdd_src) v(vri) v(xdut.xanalog.node) v(xdut.xanalog.vref) i(vrep) i(vsup) i(vref_in)
 + v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9) v(n10) v(n11)
 
@@ -20,8 +20,8 @@ set wr_vecnames
 alterparam vdd=1.62
 reset
 run
-meas tran leak avg i(vrep) from=6u to=166u
-meas tran vsrc avg v(vdd_src) from=6u to=166u
+meas tran leak avg i(vrep) from=6u to=106u
+meas tran vsrc avg v(vdd_src) from=6u to=106u
 let leakage_na = -leak * 1e9
 echo "leakage_na = $&leakage_na" > supply_low_figures.txt
 echo "vdd = $&vsrc" >> supply_low_figures.txt
@@ -33,8 +33,8 @@ destroy all
 alterparam vdd=1.98
 reset
 run
-meas tran leak avg i(vrep) from=6u to=166u
-meas tran vsrc avg v(vdd_src) from=6u to=166u
+meas tran leak avg i(vrep) from=6u to=106u
+meas tran vsrc avg v(vdd_src) from=6u to=106u
 let leakage_na = -leak * 1e9
 echo "leakage_na = $&leakage_na" > supply_high_figures.txt
 echo "vdd = $&vsrc" >> supply_high_figures.txt

@@ -28,5 +28,5 @@ SETTLE_SPAN_S   = 0.2e-6    # and 200 ns earlier
 
 # The supply bench's corrected density runs from the first of these cycles
 # to the last, clear of the release, whether or not a window opens
-SUPPLY_FIRST_CYCLE = 20
-SUPPLY_CYCLES      = 80
+SUPPLY_FIRST_CYCLE = 10
+SUPPLY_CYCLES      = 50

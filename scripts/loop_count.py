@@ -240,6 +240,15 @@ def supply_shift(low, high):
     return 100.0 * (density_high / density_low - 1.0)
 
 
+def counted_window(columns, scale, vdd, cycles):
+    """Decisions of cycles after release, the window's first cycle and count,
+    and the node's step per pulse, change over the window and threshold."""
+    bits = decisions(columns, scale, vdd, cycles)
+    start = window_start(bits)
+    step, change, threshold = node_terms(columns, scale, bits, start)
+    return bits, start, sum(bits[start:]), step, change, threshold
+
+
 def loop_figures(wave_path, figures_path, range_bit):
     columns, scale = read_wave(wave_path)
     measured = read_figures(figures_path)
@@ -247,15 +256,12 @@ def loop_figures(wave_path, figures_path, range_bit):
         if name not in measured:
             raise WaveError("%s holds no %s" % (figures_path, name))
     vdd = measured["vdd"]
-    bits = decisions(columns, scale, vdd)
-    start = window_start(bits)
-    count = sum(bits[start:])
+    bits, start, count, step, change, threshold = counted_window(columns, scale, vdd, k.CYCLES)
     window = k.CYCLES - start
     estimate_na = count * k.Q_NOM_FC[range_bit] * 1e-15 * k.F_CLK_HZ / window * 1e9
     leakage = measured["leakage_na"]
     if not leakage > 0:
         raise WaveError("the replica leakage is %g nA" % leakage)
-    step, change, threshold = node_terms(columns, scale, bits, start)
     return {
         "count": count,
         "window_cycles": window,
@@ -269,6 +275,24 @@ def loop_figures(wave_path, figures_path, range_bit):
         "corrected_count": corrected_count(count, change, step),
         "node_edge_mv": 1e3 * edge_departure(columns, scale, bits, start),
         "vref_rise_uv": 1e6 * vref_before_rise(columns, scale, start),
+    }
+
+
+def window_figures(wave_path, figures_path, cycles):
+    """Count, window and node-corrected count of a run of cycles after
+    release, for a run too short for the estimate (benches/loop_window.sp)."""
+    columns, scale = read_wave(wave_path)
+    measured = read_figures(figures_path)
+    if "vdd" not in measured:
+        raise WaveError("%s holds no vdd" % figures_path)
+    _, start, count, step, change, _ = counted_window(columns, scale, measured["vdd"], cycles)
+    return {
+        "count": count,
+        "window_cycles": cycles - start,
+        "window_start": start,
+        "step_mv": 1e3 * step,
+        "node_change_mv": 1e3 * change,
+        "corrected_count": corrected_count(count, change, step),
     }
 
 

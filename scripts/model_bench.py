@@ -62,12 +62,19 @@ class Corner:
         header = self.header
         if temp is not None:
             header = re.sub(r"^\.temp\s.*$", ".temp %g" % temp, header, flags=re.M)
-        for key, value in (params or {}).items():
-            header, found = re.subn(r"^\.param %s=.*$" % key, ".param %s=%g" % (key, value), header, flags=re.M)
-            if not found:
-                header += ".param %s=%g\n" % (key, value)
         with open(os.path.join(ROOT, "benches", bench)) as handle:
             body = handle.read().split("\n", 1)[1]
+        # A parameter that the deck sets itself is set there; any other goes
+        # into the header, in place of signoff's value where it gives one.
+        for key, value in (params or {}).items():
+            line = ".param %s = %g" % (key, value)
+            body, found = re.subn(r"^\.param\s+%s\s*=.*$" % key, line, body, flags=re.M)
+            if found > 1:
+                raise BenchError("%s sets %s %d times" % (bench, key, found))
+            if not found:
+                header, found = re.subn(r"^\.param %s=.*$" % key, ".param %s=%g" % (key, value), header, flags=re.M)
+            if not found:
+                header += ".param %s=%g\n" % (key, value)
         body = body.replace("$ROOT", ROOT)
         with open(os.path.join(run, "run.sp"), "w") as handle:
             handle.write("Addleak model bench: %s\n" % name)
@@ -154,10 +161,16 @@ def release_term(corner, range_bit, temp):
 
 
 def threshold_term(corner, temp):
-    run = corner.deck("comparator_%g" % temp, "comparator.sp", temp=temp)
+    """Node-referred threshold at the corner's own supply, searched alone."""
+    run = corner.deck("comparator_%g" % temp, "comparator.sp", temp=temp, params={"searches": 1})
     figures = simulate(run)
-    name = "threshold_%d_mv" % round(corner.vdd * 100)
-    return take(figures, name, run) * 1e-3
+    return take(figures, "threshold_nominal_mv", run) * 1e-3
+
+
+def swing_term(corner, range_bit, temp):
+    """Swing over the first 12 cycles of the dac bench's pattern."""
+    run = corner.deck("swing_%s_%g" % ("LH"[range_bit], temp), "swing.sp", temp=temp, params={"range": range_bit})
+    return take(simulate(run), "swing_v", run)
 
 
 def ladder_taps(corner, temp):
@@ -286,46 +299,65 @@ def release_step(release, leakage, c_node):
 # ------------------------------------------------------------------------------
 # Count against the transistor loop
 # ------------------------------------------------------------------------------
-def loop_run(corner):
-    run = corner.deck("loop", "loop.sp")
+def loop_run(corner, cycles):
+    """The transistor loop: loop.sp's 200 cycles, or a shorter run of
+    loop_window.sp for a node-corrected row."""
+    if cycles == k.CYCLES:
+        run = corner.deck("loop", "loop.sp")
+    else:
+        run = corner.deck("loop_%d" % cycles, "loop_window.sp", params={"cycles": cycles})
     simulate(run)
     return run
 
 
-def range_groups(nodes, taps, packets):
-    """C_DAC of each range, fitted at the range's upper temperature, where
-    the dac bench's pattern holds the node at V_REF. packets is keyed by
-    (range, temperature)."""
+def range_groups(nodes, taps, packets, bits=tuple(RANGE_ENDS)):
+    """C_DAC of each of these ranges, fitted at the range's upper
+    temperature, where the dac bench's pattern holds the node at V_REF.
+    packets is keyed by (range, temperature)."""
     c_dacs = {}
-    for bit, (_, high) in RANGE_ENDS.items():
+    for bit in bits:
+        high = RANGE_ENDS[bit][1]
         c_dacs[bit], _ = fit_packet(packets[(bit, high)], nodes[high][1], span(taps[high]))
     return c_dacs
+
+
+def unused_h_group(c_dac_l):
+    """A range L run never shares the H group: RANGE_Q leaves reset at L
+    and stays there. The model still takes a value, scaled from the L group
+    by the nominal packets; an L run with it at 80, 107 and 140 fF gave the
+    same decision in every cycle."""
+    return c_dac_l * k.Q_NOM_FC[1] / k.Q_NOM_FC[0]
 
 
 def count_mode(folder, range_bit):
     corner = Corner(folder)
     temp = float(need_env("SIGNOFF_TEMP"))
+    cycles = int(float(os.environ.get("SIGNOFF_CYCLES", k.CYCLES)))
+    if not 20 <= cycles <= k.CYCLES:
+        raise BenchError("a run of %d cycles is outside 20 to %d" % (cycles, k.CYCLES))
 
     # The transistor loop runs beside the block benches, one thread each. Each
     # group is fitted at its range's upper temperature and tau comes from the
-    # swing at the run's own temperature, as in the transfer. The other
-    # range's group serves only the cycles before RANGE_Q settles after reset.
-    uppers = [high for _, high in RANGE_ENDS.values()]
-    temps = sorted(set(uppers) | {temp})
+    # swing at the run's own temperature, as in the transfer. A range H run
+    # shares the L group in its first cycles after reset, before RANGE_Q
+    # follows the pin, so it fits both groups; a range L run fits its own.
+    upper = RANGE_ENDS[range_bit][1]
+    fitted = [bit for bit in RANGE_ENDS if bit <= range_bit]
+    temps = sorted({RANGE_ENDS[bit][1] for bit in fitted} | {temp})
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        loop_future = pool.submit(loop_run, corner)
+        loop_future = pool.submit(loop_run, corner, cycles)
         taps = {at: ladder_taps(corner, at) for at in temps}
         nodes = {at: node_terms(corner, at) for at in temps}
         release = release_term(corner, range_bit, temp)
-        packets = {(bit, high): packet_terms(corner, bit, high) for bit, (_, high) in RANGE_ENDS.items()}
-        if (range_bit, temp) not in packets:
-            packets[(range_bit, temp)] = packet_terms(corner, range_bit, temp)
+        packets = {(bit, RANGE_ENDS[bit][1]): packet_terms(corner, bit, RANGE_ENDS[bit][1]) for bit in fitted}
+        swing = packets[(range_bit, upper)]["swing"] if temp == upper else swing_term(corner, range_bit, temp)
         threshold = threshold_term(corner, temp)
         loop_folder = loop_future.result()
 
     leakage, c_node = nodes[temp]
-    c_dacs = range_groups(nodes, taps, packets)
-    swing = packets[(range_bit, temp)]["swing"]
+    c_dacs = range_groups(nodes, taps, packets, fitted)
+    if 1 not in c_dacs:
+        c_dacs[1] = unused_h_group(c_dacs[0])
     parameters = {
         "c_node":       c_node,
         "release_step": release_step(release, leakage, c_node),
@@ -338,14 +370,18 @@ def count_mode(folder, range_bit):
     }
 
     binary = build_model(folder)
-    bits, levels, _, _ = run_model(binary, parameters, leakage, range_bit, k.CYCLES)
+    bits, levels, _, _ = run_model(binary, parameters, leakage, range_bit, cycles)
     start = loop_count.window_start(bits)
     model_count = sum(bits[start:])
-    model_window = k.CYCLES - start
+    model_window = cycles - start
     model_corrected, model_step, model_change = node_corrected(bits, levels, start)
 
-    loop = loop_count.loop_figures(os.path.join(loop_folder, "loop_wave.txt"),
-                                   os.path.join(loop_folder, "loop_figures.txt"), range_bit)
+    wave = os.path.join(loop_folder, "loop_wave.txt")
+    measured = os.path.join(loop_folder, "loop_figures.txt")
+    if cycles == k.CYCLES:
+        loop = loop_count.loop_figures(wave, measured, range_bit)
+    else:
+        loop = loop_count.window_figures(wave, measured, cycles)
     if not loop["count"] > 0:
         raise BenchError("the transistor loop gave no pulse")
 
@@ -360,15 +396,16 @@ def count_mode(folder, range_bit):
     show("release_mv", parameters["release_step"] * 1e3)
     show("swing_v", swing)
     show("tau_us", parameters["tau"] * 1e6)
-    show("c_dac_l_ff", c_dacs[0] * 1e15)
-    show("c_dac_h_ff", c_dacs[1] * 1e15)
+    for bit in fitted:
+        show("c_dac_%s_ff" % "lh"[bit], c_dacs[bit] * 1e15)
 
-    # raw count
+    # raw count, over the 200-cycle window only
     show("model_count", model_count)
     show("model_window", model_window)
     show("loop_count", loop["count"])
     show("loop_window", loop["window_cycles"])
-    show("count_error_pct", 100.0 * (model_count / loop["count"] - 1.0))
+    if cycles == k.CYCLES:
+        show("count_error_pct", 100.0 * (model_count / loop["count"] - 1.0))
 
     # node-corrected count
     show("model_step_mv", model_step * 1e3)

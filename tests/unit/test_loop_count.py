@@ -238,6 +238,32 @@ def test_node_change_over_the_window(tmp_path):
     assert loop_figures(tmp_path)["node_change_mv"] == pytest.approx(-55.2, rel=1e-9)
 
 
+def short_window(folder, cycles):
+    return loop_count.window_figures(os.path.join(folder, "loop_wave.txt"),
+                                     os.path.join(folder, "loop_figures.txt"), cycles)
+
+
+def test_short_window_counts_and_corrects(tmp_path):
+    # cycles 11 to 50: pulses at 11, 15, ..., 47 are 10; the node moves
+    # 10 x 2 mV - 40 x 0.8 mV = -12 mV, so 10 + 12 / 2 = 16 corrected
+    write_run(tmp_path, HELD)
+    got = short_window(tmp_path, 51)
+    assert got["window_start"] == 11
+    assert got["window_cycles"] == 40
+    assert got["count"] == 10
+    assert got["step_mv"] == pytest.approx(2.0, rel=1e-9)
+    assert got["node_change_mv"] == pytest.approx(-12.0, rel=1e-9)
+    assert got["corrected_count"] == pytest.approx(16.0, rel=1e-9)
+
+
+def test_short_window_needs_the_supply(tmp_path):
+    write_run(tmp_path, HELD)
+    with open(os.path.join(tmp_path, "loop_figures.txt"), "w") as handle:
+        handle.write("leakage_na = 1\n")
+    with pytest.raises(loop_count.WaveError):
+        short_window(tmp_path, 51)
+
+
 def test_corrected_count_refuses_a_step_that_is_not_a_rise():
     assert loop_count.corrected_count(12, 3e-3, 2e-3) == pytest.approx(10.5, abs=1e-12)
     with pytest.raises(loop_count.WaveError):
@@ -249,8 +275,8 @@ def test_corrected_count_refuses_a_step_that_is_not_a_rise():
 # ------------------------------------------------------------------------------
 # Supply shift
 # ------------------------------------------------------------------------------
-# From cycle 20 the low run holds 72 pulses and the high run 60. With a rise
-# of 2 mV the corrected densities are 180 droop / rise: 63 and 66.15.
+# Two patterns, of density 2/5 and 1/3, each cycle drooping 0.7 mV (low
+# supply) or 0.735 mV (high) and each pulse adding 2 mV.
 LOW_BITS = [1, 0, 1, 0, 0] * 40
 HIGH_BITS = [1, 0, 0] * 66 + [1, 0]
 
@@ -260,14 +286,14 @@ def write_supply(folder, low, high):
         write_run(folder, bits, prefix="supply_" + side, rise=rise, droop=droop, vdd=vdd)
 
 
-# Cycles 20 to 79 hold 24 pulses of the low pattern (node +6 mV, density
-# 21) and 20 of the high one (node -4.1 mV, density 22.05).
+# Cycles 10 to 49 hold 16 pulses of the low pattern (node +4 mV, density
+# 16 - 4 / 2 = 14) and 13 of the high one (node -3.4 mV, density 14.7).
 def test_supply_shift_known_answer(tmp_path, capsys):
     write_supply(tmp_path, (LOW_BITS, 2e-3, 0.7e-3, 1.62), (HIGH_BITS, 2e-3, 0.735e-3, 1.98))
     assert run(tmp_path, "--supply") == 0
     got = figures(capsys)
-    assert got["count_low"] == 24
-    assert got["count_high"] == 20
+    assert got["count_low"] == 16
+    assert got["count_high"] == 13
     assert got["shift_pct"] == pytest.approx(5.0, rel=1e-6)
 
 
@@ -275,16 +301,16 @@ def test_supply_shift_swapped_runs(tmp_path, capsys):
     write_supply(tmp_path, (HIGH_BITS, 2e-3, 0.735e-3, 1.62), (LOW_BITS, 2e-3, 0.7e-3, 1.98))
     assert run(tmp_path, "--supply") == 0
     got = figures(capsys)
-    assert got["count_low"] == 20
-    assert got["count_high"] == 24
+    assert got["count_low"] == 13
+    assert got["count_high"] == 16
     assert got["shift_pct"] == pytest.approx(-4.761905, rel=1e-5)
 
 
 def test_supply_shift_averages_the_step_of_both_runs(tmp_path, capsys):
-    # step 2.1 mV: densities 24 - 6 / 2.1 and 20 + 0.1 / 2.1
+    # step 2.1 mV: densities 16 - 4 / 2.1 and 13 + 0.8 / 2.1
     write_supply(tmp_path, (LOW_BITS, 2e-3, 0.7e-3, 1.62), (HIGH_BITS, 2.2e-3, 0.735e-3, 1.98))
     assert run(tmp_path, "--supply") == 0
-    assert figures(capsys)["shift_pct"] == pytest.approx(-5.180180, rel=1e-6)
+    assert figures(capsys)["shift_pct"] == pytest.approx(-5.067568, rel=1e-6)
 
 
 def test_supply_correction_removes_node_change():
