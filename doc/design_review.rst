@@ -166,7 +166,7 @@ they held for the plan.
      - whole pulse counts can hide a supply shift of 2.9% as 1.9%
      - medium
      - the supply bench judges the node-corrected density, the count less
-       the node's change over a fixed window from cycle 20 divided by the
+       the node's change over a fixed window from cycle 10 divided by the
        measured step per pulse, which also resolves a cold run with no pulse
      - supply bench (shift_pct), rows supply_shift_L, supply_shift_H and
        supply_shift_L_cold; tests/unit/test_loop_count.py
@@ -353,7 +353,8 @@ the part that covers it.
      - medium
      - each group is fitted at its own range's upper temperature, where the
        dac bench holds the node; the transfer interpolates only tau between
-       the two temperatures of a range
+       the two temperatures of a range; a range L count run fits the L group
+       alone, because it never shares the H group
      - model bench figures c_dac_l_ff and c_dac_h_ff at every corner
    * - M3
      - the model's node drooped across the end of reset from the last CLK
@@ -552,7 +553,12 @@ pair, which delays both CHG edges, now carries about 80 fF in each stage
 (doc/failures/phase-gen-slow-pair-loads.rst). To keep CI within its time,
 the loop runs that no row of the specification needs were cut. The stretch
 row estimate_L_cold, which never yielded a value, was removed and stands in
-signoff/pending as a removed row, supply_shift_L_cold runs at typical only,
-the supply bench judges the node-corrected density over cycles 20 to 80,
-the comparator bench searches each supply's threshold once, and the longest
-benches (model and supply) are listed first so that they start first.
+signoff/pending as a removed row, and supply_shift_L_cold runs at typical
+only. The benches that judge a node-corrected density run short stretches
+instead of whole windows: the supply bench reads cycles 10 to 50, and the
+model's two mid-range rows compare the model with a 100-cycle transistor
+run. The model bench fits only the DAC groups that its run shares (a range
+L run never shares the H group, because RANGE_Q leaves reset at L) and
+searches the comparator's threshold at the corner's own supply alone. The
+comparator bench searches each supply's threshold once, and the drawn
+cells' configurations run beside the sensor's in CI.
