@@ -28,9 +28,11 @@ def options(corner, temp, range_name):
 
 
 def model_options(corner, range_name):
+    """The model_count row's case: the range's upper temperature and the
+    whole 200-cycle window, which leaves out the 100-cycle mid-range rows."""
     if range_name not in RANGES:
         raise ValueError("unknown RANGE '%s'; use L (40 to 85 C) or H (80 to 125 C)" % range_name)
-    return options(corner, str(MODEL_TEMPS[range_name]), range_name)
+    return options(corner, str(MODEL_TEMPS[range_name]), range_name) + " --at cycles=200"
 
 
 def main(argv):

@@ -42,3 +42,10 @@ def test_settings_map_to_signoff_options():
     assert sim_args.options("ss", "125", "H") == "--corner slow --at temp=125 --at range=1"
     assert sim_args.options("typical", "40", "L") == "--corner typical --at temp=40 --at range=0"
     assert sim_args.options("ff", "85.5", "L") == "--corner fast --at temp=85.5 --at range=0"
+
+
+def test_model_case_is_the_whole_window_at_the_upper_temperature():
+    assert sim_args.model_options("ss", "H") == "--corner slow --at temp=125 --at range=1 --at cycles=200"
+    assert sim_args.model_options("typical", "L") == "--corner typical --at temp=85 --at range=0 --at cycles=200"
+    with pytest.raises(ValueError):
+        sim_args.model_options("typical", "M")
