@@ -262,7 +262,10 @@ that everything that failed stands in signoff/pending.
 ## 5 Run time
 
 `.ci/run` on a clean clone of commit 41b65c1 with an empty HOME took 1718 s
-on eight cores, within the 30-minute aim. The sign-off run of
+on eight cores, within the 30-minute aim. Two later runs of the same benches
+took 1720 s (f3b5da1) and 1814 s (ebb43fe, 14 s over the aim), because the
+machine's speed varies from run to run, so the time stands in
+signoff/pending until it has a margin. In the run of 41b65c1 the sign-off run of
 signoff/addleak.toml took 1645 s for its rows and 52 s for the planted
 faults, and the four drawn cells' configurations ran beside it. The build
 and the unit tests took the rest. The table below gives each bench's time
@@ -295,8 +298,9 @@ from 69 to 66 pulses.
 
 signoff/pending lists what is still open, each with its figure: the cold
 estimate row that was removed, the stretch row estimate_L_tight at slow,
-the restore rows at 125 C, and the misses that `make crossings` found on
-the kit's crossed passive sections and at the crossings of the corners. The attempts on the estimate over the
+the restore rows at 125 C, the misses that `make crossings` found on the
+kit's crossed passive sections and at the crossings of the corners, and
+the CI time, which has no margin yet. The attempts on the estimate over the
 corners and on the range L top plate are in doc/corner_attempts.rst. The
 design review and the tests that cover each finding are in
 doc/design_review.rst, and each design failure has a short note under
