@@ -324,8 +324,8 @@ def range_groups(nodes, taps, packets, bits=tuple(RANGE_ENDS)):
 def unused_h_group(c_dac_l):
     """A range L run never shares the H group: RANGE_Q leaves reset at L
     and stays there. The model still takes a value, scaled from the L group
-    by the nominal packets; an L run with it at 80, 107 and 140 fF gave the
-    same decision in every cycle."""
+    by the nominal packets. The model run of range L at fast and 85 C gave
+    the same decision and node in every cycle with it at 80, 107 and 140 fF."""
     return c_dac_l * k.Q_NOM_FC[1] / k.Q_NOM_FC[0]
 
 
@@ -337,8 +337,9 @@ def count_mode(folder, range_bit):
         raise BenchError("a run of %d cycles is outside 20 to %d" % (cycles, k.CYCLES))
 
     # The transistor loop runs beside the block benches, one thread each. Each
-    # group is fitted at its range's upper temperature and tau comes from the
-    # swing at the run's own temperature, as in the transfer. A range H run
+    # group is fitted at its range's upper temperature. tau comes from the
+    # swing at the run's own temperature: the dac bench's at the upper one,
+    # the swing bench's first 12 cycles at a mid-range one. A range H run
     # shares the L group in its first cycles after reset, before RANGE_Q
     # follows the pin, so it fits both groups; a range L run fits its own.
     upper = RANGE_ENDS[range_bit][1]
