@@ -17,6 +17,7 @@ import addleak_constants as k  # noqa: E402
 COUNT_BITS = ["v(n%d)" % bit for bit in range(12)]
 NODE = "v(xdut.xanalog.node)"
 VREF = "v(xdut.xanalog.vref)"
+FINISHED = "loop_finished.txt"   # written once a loop run has been read, for the model bench
 
 
 class WaveError(Exception):
@@ -328,6 +329,8 @@ def main(argv=None):
                          "decimator_count", "threshold_mv", "node_edge_mv", "vref_rise_uv"):
                 show(name, figures[name])
             show("decimator_difference", figures["decimator_count"] - figures["count"])
+            with open(os.path.join(folder, FINISHED), "w") as handle:
+                handle.write("loop_wave.txt and loop_figures.txt read in full\n")
         else:
             runs = []
             for side in ("low", "high"):

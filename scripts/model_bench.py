@@ -299,10 +299,26 @@ def release_step(release, leakage, c_node):
 # ------------------------------------------------------------------------------
 # Count against the transistor loop
 # ------------------------------------------------------------------------------
+def loop_bench_run(folder):
+    """The loop bench's finished run of this same case in this same signoff
+    run, or None. signoff empties its output folder before every run, so a
+    run found beside this one was made from the same netlists and sources."""
+    run = os.path.join(os.path.dirname(os.path.dirname(folder)), "loop", os.path.basename(folder))
+    if os.path.isfile(os.path.join(run, loop_count.FINISHED)):
+        return run
+    return None
+
+
 def loop_run(corner, cycles):
     """The transistor loop: loop.sp's 200 cycles, or a shorter run of
-    loop_window.sp for a node-corrected row."""
+    loop_window.sp for a node-corrected row. A 200-cycle run that the loop
+    bench has already made for this case is read in place of a second one,
+    because the two decks give the same waveform point for point."""
     if cycles == k.CYCLES:
+        shared = loop_bench_run(corner.folder)
+        if shared:
+            print("model_bench: transistor loop read from %s" % shared)
+            return shared
         run = corner.deck("loop", "loop.sp")
     else:
         run = corner.deck("loop_%d" % cycles, "loop_window.sp", params={"cycles": cycles})

@@ -115,6 +115,7 @@ def test_window_opens_after_the_pulses_held_from_reset(tmp_path, capsys):
     assert got["error_pct"] == pytest.approx(1.587302, rel=1e-5)
     assert got["decimator_count"] == 48
     assert got["decimator_difference"] == 0
+    assert os.path.isfile(tmp_path / loop_count.FINISHED)
 
 
 def test_window_opens_on_the_second_cycle(tmp_path, capsys):
@@ -382,6 +383,7 @@ def test_damaged_wave_fails(tmp_path, capsys, damage):
     with pytest.raises(loop_count.WaveError):
         loop_figures(tmp_path)
     assert run(tmp_path) == 1
+    assert not os.path.exists(tmp_path / loop_count.FINISHED)
     out = capsys.readouterr()
     assert out.out == ""
     assert out.err.startswith("loop_count: ")

@@ -60,3 +60,26 @@ def test_a_deck_that_sets_a_parameter_twice_is_refused(corner, tmp_path):
 def test_the_unused_h_group_follows_the_nominal_packets(monkeypatch):
     monkeypatch.setattr(model_bench.k, "Q_NOM_FC", {0: 10.0, 1: 100.0})
     assert model_bench.unused_h_group(12e-15) * 1e15 == pytest.approx(120.0, rel=1e-12)
+
+
+def loop_case(tmp_path, finished):
+    case = tmp_path / "spec" / "loop" / "typical_range_0.0_temp_85.0"
+    case.mkdir(parents=True)
+    if finished:
+        (case / "loop_finished.txt").write_text("read\n")
+    return str(tmp_path / "spec" / "model" / "typical_range_0.0_temp_85.0")
+
+
+def test_a_finished_loop_run_of_the_same_case_is_read(tmp_path):
+    folder = loop_case(tmp_path, finished=True)
+    assert model_bench.loop_bench_run(folder) == str(tmp_path / "spec" / "loop" / "typical_range_0.0_temp_85.0")
+
+
+def test_an_unfinished_loop_run_is_not_read(tmp_path):
+    assert model_bench.loop_bench_run(loop_case(tmp_path, finished=False)) is None
+
+
+def test_a_loop_run_of_another_case_is_not_read(tmp_path):
+    loop_case(tmp_path, finished=True)
+    other = str(tmp_path / "spec" / "model" / "typical_range_1.0_temp_125.0")
+    assert model_bench.loop_bench_run(other) is None
