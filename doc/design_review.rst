@@ -561,4 +561,8 @@ run. The model bench fits only the DAC groups that its run shares (a range
 L run never shares the H group, because RANGE_Q leaves reset at L) and
 searches the comparator's threshold at the corner's own supply alone. The
 comparator bench searches each supply's threshold once, and the drawn
-cells' configurations run beside the sensor's in CI.
+cells' configurations run beside the sensor's in CI. The model bench reads
+the loop bench's finished 200-cycle run of the same case instead of
+simulating it a second time. .ci/run on a clean clone of 7698717 then took
+1607 s on eight cores, where three runs before that change took 1718 s to
+1814 s.
