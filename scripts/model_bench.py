@@ -312,8 +312,9 @@ def loop_bench_run(folder):
 def loop_run(corner, cycles):
     """The transistor loop: loop.sp's 200 cycles, or a shorter run of
     loop_window.sp for a node-corrected row. A 200-cycle run that the loop
-    bench has already made for this case is read in place of a second one,
-    because the two decks give the same waveform point for point."""
+    bench has already made for this case is read in place of a second one:
+    both decks are loop.sp on signoff's header and netlist, and one run of
+    each at typical, range H, 125 C gave the same waveform point for point."""
     if cycles == k.CYCLES:
         shared = loop_bench_run(corner.folder)
         if shared:

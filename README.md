@@ -294,8 +294,12 @@ The 38 loop runs are the corners and the locked mismatch samples of the
 specification's rows, and they take about three quarters of the time. The
 model bench compares its count at each corner with the loop bench's own
 200-cycle run of the same case, which it reads once that run has finished,
-because the two decks gave the same waveform point for point; it simulates
-the loop itself only when no such run is there, as under `make model`. The
+and simulates the loop itself only when no such run is there, as under
+`make model`. The model bench's own deck and the loop bench's gave the same
+waveform point for point in one run of each at typical, range H, 125 C
+(signoff sim on branch i13 at 80947ea), and the model rows of the results
+table read the same in the run of 7698717 as in the run of 41b65c1, where
+the model bench still simulated its own loop. The
 benches that judge a node-corrected density (supply and the model's
 mid-range rows) run short stretches instead of whole windows. Gear
 integration at a 20 ns maximum step was kept because a 100 ns step moved
@@ -307,8 +311,8 @@ signoff/pending lists what is still open, each with its figure: the cold
 estimate row that was removed, the stretch row estimate_L_tight at slow,
 the restore rows at 125 C, the misses that `make crossings` found on the
 kit's crossed passive sections and at the crossings of the corners. The
-attempts on the estimate over the
-corners and on the range L top plate are in doc/corner_attempts.rst. The
+attempts on the estimate over the corners and on the range L top plate are
+in doc/corner_attempts.rst. The
 design review and the tests that cover each finding are in
 doc/design_review.rst, and each design failure has a short note under
 doc/failures/.
