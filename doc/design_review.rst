@@ -542,6 +542,13 @@ or record that now answers it and the parts that cover it.
        restore_cycles_low_supply stand in signoff/pending;
        doc/failures/reset-phases-through-tie.rst and
        doc/failures/restore-ir-drop-quiet-copy.rst
+   * - D9
+     - the results tables gave resolution_1ms without saying that it
+       holds only the shot and kTC terms from .noise
+     - low
+     - a sentence below each table says so and names the one-pulse
+       quantization it leaves out
+     - README Section 2, datasheet Section 5
 
 A claim that the schematics' res_high_po_0p35 simulates 12.5% low against
 the drawn device (D2) was not kept. In the combined models that signoff

@@ -177,6 +177,10 @@ Configuration addleak_sense_diode:
 
 <!-- results end -->
 
+resolution_1ms is an estimate from .noise of the diode's shot noise and
+the packets' kTC noise alone, and leaves out the quantization of the pulse
+count, one pulse per window.
+
 At 40 C the diode leaks about 20 pA, so the node droops about 15 uV a cycle,
 and a 200-cycle run from reset often holds no pulse, so the estimate at
 40 C is not judged on transistors. The supply row at 40 C judges the
