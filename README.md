@@ -299,12 +299,12 @@ specification's rows, and they take about three quarters of the time. The
 model bench compares its count at each corner with the loop bench's own
 200-cycle run of the same case, which it reads once that run has finished,
 and simulates the loop itself only when no such run is there, as under
-`make model`. The model bench's own deck and the loop bench's gave the same
-waveform point for point in one run of each at typical, range H, 125 C
-(signoff sim on branch i13 at 80947ea), and the model rows of the results
-table read the same in the run of 7698717 as in the run of 41b65c1, where
-the model bench still simulated its own loop. The
-benches that judge a node-corrected density (supply and the model's
+`make model`. The model bench's own deck and the loop bench's wrote
+byte-identical waveforms in one run of each at typical, range H, 125 C
+(`signoff sim` of the loop bench and `make model RANGE=H` at 09e4287), and
+the model rows of the results table read the same in the run of 7698717 as
+in the run of 41b65c1, where the model bench still simulated its own loop.
+The benches that judge a node-corrected density (supply and the model's
 mid-range rows) run short stretches instead of whole windows. Gear
 integration at a 20 ns maximum step was kept because a 100 ns step moved
 the first cut's range L count from 69 to 66 pulses.
